@@ -1,0 +1,22 @@
+luvran regulation at one input and load
+.include harness.sp
+.param vdd=3.3 iload=10u
+
+vsupply supply 0 {vdd}
+xh supply vout 0 0 lin_flag in_ok in_hi harness
+vmeter vout load 0
+iload load 0 {iload}
+rload load 0 1g
+cload load 0 1p
+
+.include steady_state.ic
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 10n 100u 0 50n
+let vout = v(vout)
+wrdata reg.dat vout
+.endc
+.end

@@ -1,0 +1,20 @@
+luvran start-up from a 10 us input step to 3.3 V
+.include harness.sp
+.param vdd=3.3 iload=10u
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+xh supply vout 0 0 lin_flag in_ok in_hi harness
+vmeter vout load 0
+iload load 0 {iload}
+rload load 0 1g
+cload load 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout)
+tran 10n 150u 0 50n uic
+let vout = v(vout)
+wrdata startup.dat vout
+.endc
+.end
