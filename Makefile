@@ -24,6 +24,8 @@ sim: all
 	signoff sim signoff/luvran.toml eff --corner tt
 
 test: all check
+	@echo "Open items (signoff/pending):"
+	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check:

@@ -88,6 +88,7 @@ proc figures::load_step {} {
     set t [column $data time]
     lassign [extremes $t [column $data vout] 60e-6 [lindex $t end]] low high
     report vout_low $low
+    report vout_high $high
 }
 
 proc figures::normal {} {
@@ -165,6 +166,16 @@ proc figures::det {} {
     set t [column $fast time]
     lassign [trip_points $t [column $fast vin] [column $fast hi] 0.5] fast_rise fast_fall
     report hi_lag_mv [expr {1e3 * max($fast_rise - $hi_rise, $hi_fall - $fast_fall)}]
+}
+
+# Start-up with amplifier offsets: the last 50 us must be in normal mode
+proc figures::startup_offsets {} {
+    set data [table startup_offsets]
+    set t [column $data time]
+    set from [expr {[lindex $t end] - 50e-6}]
+    lassign [extremes $t [column $data flag] $from [lindex $t end]] low high
+    report flag_v $high
+    report pass_ua [expr {1e6 * [average $t [column $data pass] $from [lindex $t end]]}]
 }
 
 # Both amplifiers as followers; the last fifth of the run is averaged

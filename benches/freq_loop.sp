@@ -5,7 +5,8 @@ luvran frequency loop alone, small load step with the linear branch held off
 vsupply supply 0 {vdd}
 xh supply vout supply 0 lin_flag in_ok in_hi harness
 vmeter vout load 0
-iload load 0 pwl(0 8u 100u 8u 101u 9u)
+* load current sink, which needs some output voltage to draw its current
+bload load 0 i = (8u + 1u * min(max((time - 100u) / 1u, 0), 1)) * max(0, 1 - exp(-v(load) / 50m))
 rload load 0 1g
 cload load 0 1p
 
@@ -14,9 +15,9 @@ cload load 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xh.xdut.ctl)
+save v(xh.xdut.xcore.ctl)
 tran 10n 250u 0 50n
-let ctl = v(xh.xdut.ctl)
+let ctl = v(xh.xdut.xcore.ctl)
 wrdata freq_loop.dat ctl
 .endc
 .end

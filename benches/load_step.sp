@@ -5,7 +5,8 @@ luvran load step from 1 to 10 uA in 5 us
 vsupply supply 0 {vdd}
 xh supply vout 0 0 lin_flag in_ok in_hi harness
 vmeter vout load 0
-iload load 0 pwl(0 1u 60u 1u 65u 10u)
+* load current sink, which needs some output voltage to draw its current
+bload load 0 i = (1u + 9u * min(max((time - 60u) / 5u, 0), 1)) * max(0, 1 - exp(-v(load) / 50m))
 rload load 0 1g
 cload load 0 1p
 

@@ -6,7 +6,8 @@ luvran output through an input ramp 1.8-3.6-1.8 V at 0.04 V/us
 vsupply supply 0 pwl(0 0 10u 1.8 150u 1.8 195u 3.6 240u 1.8)
 xh supply vout 0 0 lin_flag in_ok in_hi harness
 vmeter vout load 0
-iload load 0 {iload}
+* load current sink, which needs some output voltage to draw its current
+bload load 0 i = {iload} * max(0, 1 - exp(-v(load) / 50m))
 rload load 0 1g
 cload load 0 1p
 

@@ -5,7 +5,8 @@ luvran start-up from a 10 us input step to 3.3 V
 vsupply supply 0 pwl(0 0 10u {vdd})
 xh supply vout 0 0 lin_flag in_ok in_hi harness
 vmeter vout load 0
-iload load 0 {iload}
+* load current sink, which needs some output voltage to draw its current
+bload load 0 i = {iload} * max(0, 1 - exp(-v(load) / 50m))
 rload load 0 1g
 cload load 0 1p
 

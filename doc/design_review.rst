@@ -93,17 +93,20 @@ cover is not yet met, ``signoff/pending`` says so.
        10 uA the control OTA always sees a low output, rails the ring, and
        the skip comparator regulates instead of the frequency loop.
      - defeats the frequency loop
-     - The skip threshold is 0.833 V (``tap_skip``) while the control is off
-       its floor, and 0.800 V (``tap_osc``) only while it rests on the floor.
+     - One fixed skip threshold at 0.816 V (its own divider), above the
+       ripple peak at 10 uA at most inputs, so the control settles off its
+       rails there; below the ring's floor the skip comparator holds the
+       output in a band under 0.84 V.
      - ``reg`` at 10 uA, ``freq_loop``
    * - 11
      - A sag at 2.85 V in divide-by-two forces the top rate, nine edges per
        microsecond of 30 mV each, faster than 15 nA comparators behind a
        4 MOhm tap can stop them, so the output passes 0.88 V.
      - breaks ``output_bounds`` after a load step
-     - Speed-up capacitors on ``fb_string``. A clocked comparator deciding
-       before each phase edge is not built yet.
-     - ``load_step`` (low side only); the high side is open
+     - Speed-up capacitors on the skip, sag and boost dividers of
+       ``fb_string``. A clocked comparator deciding before each phase edge
+       is not built yet.
+     - ``load_step``, and the project's own row ``load_step_high`` at 2.85 V
    * - 12
      - Freezing the integrator while lin_flag is high can hold the ring at its
        floor with the linear branch carrying most of the load at 27 %
@@ -112,8 +115,10 @@ cover is not yet met, ``signoff/pending`` says so.
      - locks the part in linear mode
      - The integrator is frozen only while run is low, and clamped against
        wind-up at the top rate.
-     - ``startup``, ``normal``; a start-up run with planted tap offsets is
-       open
+     - ``startup``, ``normal``, and the project's own rows
+       ``startup_offsets_flag`` and ``startup_offsets_pass``: a start-up at
+       3.3 V and 10 uA with 5 mV offsets that lift the linear set point above
+       the sag threshold
    * - 13
      - With the divider stopped the linear branch settles at 0.769 V, below a
        0.78 V sag threshold, so a sag-driven tail boost stays on and the

@@ -43,3 +43,55 @@ The break-before-make delay in the mode leaf charged a thick-oxide MOS
 capacitor with 40 nA. Below threshold that capacitor is only a few
 femtofarads, so at tt the ratio latch opened 60 ns after run fell. A 18 fF MIM
 capacitor now sets the delay to about 0.6 us at 3.3 V.
+
+Load that pulls the output below ground
+---------------------------------------
+
+The benches first loaded the output with an ideal current source. During
+start-up, before the divider ran, the source pulled the output to about
+-0.6 V through the output capacitance and forward-biased every switch
+junction. A real load cannot draw its current without voltage across it, so
+each bench's load is now a sink that needs about 50 mV to draw its full
+current.
+
+Linear branch with a second, latched operating point
+----------------------------------------------------
+
+The linear branch has a second DC solution with the output near the input,
+above about 1.1 to 1.25 V, where the feedback tap drives its amplifier into
+the rail and the pass device stays fully on. A plain operating point found it
+in the ``lin_loop`` bench and gave a loop gain below one. That bench now
+steers the operating point to the regulating one with a node set. The
+latched point itself is still there and stands open in ``signoff/pending``.
+
+First frequency loop: overshoot and a low efficiency
+----------------------------------------------------
+
+The first signoff run measured, at tt, 220 % overshoot of the control after
+the 8 to 9 uA load step and 21.9 % efficiency at 3.3 V and 10 uA. With the control
+preset at 0.4 V the loop fell into a limit cycle, and without a preset it
+rested at 0 V, where the ring ran at its floor and skipping did the work.
+The cause was not pinned on one device. The osc leaf was reworked as a
+whole: a thin-oxide mirror in the control OTA, a native V-to-I with source degeneration, a replica clamp of
+the top rate on the control, Schmitt-trigger skip and sag comparators, and
+one fixed skip threshold at 0.816 V, above the ripple peak at 10 uA, in
+place of a switched one. The steady-state benches preset the control at
+0.44 V. The reworked schematic measured 11 % overshoot and 47 %
+efficiency at tt.
+
+False solutions of the feedback string
+--------------------------------------
+
+Runs at ss, -40 C (2.4 V and 3.6 V, 10 uA) and one mismatch sample at tt
+jumped in one time step to taps of hundreds of volts and an output of 13 to
+155 V, and others gave ngspice errors from the resistor model. The string
+had pieces of 22 to 88 um between close taps. The kit model of res_xhigh_po
+lowers a piece's resistance with the voltage across it and turns it
+negative at about 7 V per um of length, so a short piece has a false
+solution within reach of one Newton step. The step was set off by the ratio
+change, when every switch gate of the power stage moves by 4 V at once.
+Tap clamps did not cure it: a p+/n-well diode to the output pulled the taps
+to 0.09 V at ss, -40 C in the kit model, and a thick-oxide transistor clamp
+could not carry the current of a piece with near-zero resistance. The string
+is now five separate dividers, one for each threshold, with no piece
+shorter than 1000 um, at 200 nA more quiescent current.

@@ -8,14 +8,17 @@
 .include ../build/cells/out_cap.spice
 .include det.spice
 
-.subckt luvran vin vss vout vref ibias lin_off div_stop lin_flag in_ok in_hi
+* The amplifier and comparator inputs are ports apart from the string's taps,
+* so that benches can break the linear loop or offset an input.
+.subckt luvran_core vin vss vout vref ibias lin_off div_stop lin_flag in_ok in_hi
++ tap_skip tap_osc tap_sag tap_lin tap_boost skip_in osc_in sag_in lin_in boost_in
 xbias vin vss ibias vbn vbp bias
 xdet vin vss vref vbn vbp in_ok in_hi det
 xmode vin vss vbn vbp in_ok in_hi div_stop lin_off run div3 lin_dis mode
 xfb vout vss tap_skip tap_osc tap_sag tap_lin tap_boost fb_string
-xosc vin vss vbn vbp vref tap_osc tap_skip tap_sag run ctl vring ph0 ph1 ph2 osc
+xosc vin vss vbn vbp vref osc_in skip_in sag_in run ctl vring ph0 ph1 ph2 osc
 xps vin vss vout vring ph0 ph1 ph2 run div3 power_stage
-xlin vin vss vout vref tap_lin tap_boost vbn vbp lin_dis lin_flag lin
+xlin vin vss vout vref lin_in boost_in vbn vbp lin_dis lin_flag lin
 xcap vout vss out_cap
 
 * wire loads between blocks
@@ -32,4 +35,9 @@ cw10 ph1 vss 20f
 cw11 ph2 vss 20f
 cw12 vbn vss 50f
 cw13 vbp vss 50f
+.ends
+
+.subckt luvran vin vss vout vref ibias lin_off div_stop lin_flag in_ok in_hi
+xcore vin vss vout vref ibias lin_off div_stop lin_flag in_ok in_hi
++ tap_skip tap_osc tap_sag tap_lin tap_boost tap_skip tap_osc tap_sag tap_lin tap_boost luvran_core
 .ends

@@ -57,6 +57,12 @@ test reg-windows {one average per whole 10 us window after 40 us, then low and h
     list [llength [dict get $found vout_avg]] [dict get $found vout_peak]
 } -result {6 {0.75 0.86}}
 
+test load-step-both-sides {lowest and highest output after the step at 60 us, not before it} -body {
+    write_table load_step {time vout} {{0 0.70} {50e-6 0.90} {60e-6 0.80} {70e-6 0.74} {80e-6 0.86} {130e-6 0.80}}
+    set found [figures load_step]
+    list [dict get $found vout_low] [dict get $found vout_high]
+} -result {0.74 0.86}
+
 test startup-settle {settling time is the last rise through 0.76 V} -body {
     write_table startup {time vout} {{0 0} {20e-6 0.5} {40e-6 0.78} {50e-6 0.74} {60e-6 0.80} {150e-6 0.80}}
     set time [dict get [figures startup] t_settle_us]
@@ -141,6 +147,21 @@ test offsets-signs {offsets keep their sign} -body {
     set found [figures offsets]
     list [near [dict get $found freq_mv] 3.0 1e-3] [near [dict get $found lin_mv] -2.0 1e-3]
 } -result {1 1}
+
+test startup-offsets-end {flag and pass current of the last 50 us, not of the start-up before it} -body {
+    write_table startup_offsets {time flag pass} {{0 0 0} {100e-6 3.3 4e-6} {149e-6 3.3 4e-6} {150e-6 0.2 2e-7} {200e-6 0.1 2e-7}}
+    set found [figures startup_offsets]
+    list [dict get $found flag_v] [near [dict get $found pass_ua] 0.2 1e-3]
+} -result {0.2 1}
+
+test startup-offsets-garbled {a garbled table fails the bench} -body {
+    set channel [open [file join $folder startup_offsets.dat] w]
+    puts $channel "time flag pass"
+    puts $channel "0 low 1e-7"
+    puts $channel "200e-6 0.1 2e-7"
+    close $channel
+    figures startup_offsets
+} -returnCodes error -match glob -result {*is not a number*}
 
 test missing-table {a missing table fails the bench} -body {
     file delete [file join $folder quiescent.dat]
