@@ -95,3 +95,27 @@ to 0.09 V at ss, -40 C in the kit model, and a thick-oxide transistor clamp
 could not carry the current of a piece with near-zero resistance. The string
 is now five separate dividers, one for each threshold, with no piece
 shorter than 1000 um, at 200 nA more quiescent current.
+
+Ratio latch that flipped by itself
+----------------------------------
+
+At a constant 3.3 V the ratio latch of the mode leaf flipped from
+divide-by-three to divide-by-two within one time step of 0.8 ns while
+neither its set nor its reset input moved, and the mode leaf then ran a
+full ratio change. It showed as 38 % overshoot in ``freq_loop`` at tt and as
+a ratio change 20 us into a steady run at ss, -40 C. A latch node holds a few
+femtofarads, so a swing of 3 V moves less charge than ngspice's default
+charge tolerance of 10 fC and the time step was never rejected for its
+truncation error. The simulator options now set a charge tolerance of
+0.1 fC. The same run then measured 10 % overshoot, and each run takes
+about 1.8 times as long.
+
+Steady-state preset of the control
+----------------------------------
+
+The steady-state benches first preset the frequency control at 0.44 V.
+At 3.3 V and 10 uA the control settles near 0.16 to 0.18 V, and the
+integrator took over 100 us to get there, so the measuring window of
+``reg`` and ``eff`` saw a ring still running fast and an output held at
+0.81 to 0.82 V by the skip comparator, with 43.7 % efficiency. The preset is
+now 0.2 V; the same benches then measured 0.805 V and 47.1 % at tt.
