@@ -95,8 +95,10 @@ cover is not yet met, ``signoff/pending`` says so.
      - defeats the frequency loop
      - One fixed skip threshold at 0.816 V (its own divider), above the
        ripple peak at 10 uA at most inputs, so the control settles off its
-       rails there; below the ring's floor the skip comparator holds the
-       output in a band under 0.84 V.
+       rails there at tt and ss_cold; below the ring's floor the skip
+       comparator holds the output in a band under 0.84 V. At ff_hot the
+       floor itself supplies 10 uA and the skip comparator still regulates:
+       open, in ``signoff/pending`` under ``frequency_loop_overshoot``.
      - ``reg`` at 10 uA, ``freq_loop``
    * - 11
      - A sag at 2.85 V in divide-by-two forces the top rate, nine edges per

@@ -64,6 +64,16 @@ in the ``lin_loop`` bench and gave a loop gain below one. That bench now
 steers the operating point to the regulating one with a node set. The
 latched point itself is still there and stands open in ``signoff/pending``.
 
+A node set on the output and taps alone was not enough: the signoff run of
+2026-12-22 on 9016260 found the latched point again at ss_cold, 1 uA, 3.6 V,
+with the output at about 2.5 V (the pass device at 0.65 V gate-source drop,
+the tap-side input device with no drain-source voltage) and a loop gain of
+0.017. The OTA's native-NMOS mirror returns to the output, so a high output
+lifts the whole amplifier with it. The bench now sets the OTA's own nodes
+(gate, mirror, common source) near the regulating point too, and the margin
+there is 58 degrees (``signoff sim`` of ``lin_loop`` at every corner, 55.6 to
+82.9 degrees over the twelve points).
+
 First frequency loop: overshoot and a low efficiency
 ----------------------------------------------------
 
@@ -119,3 +129,17 @@ integrator took over 100 us to get there, so the measuring window of
 ``reg`` and ``eff`` saw a ring still running fast and an output held at
 0.81 to 0.82 V by the skip comparator, with 43.7 % efficiency. The preset is
 now 0.2 V; the same benches then measured 0.805 V and 47.1 % at tt.
+
+Ring floor too fast at ff_hot
+-----------------------------
+
+The signoff run of 2026-12-22 on 9016260 measured 416 % overshoot of the
+control after the 8 to 9 uA step at ff_hot, against 1.8 % at ss_cold and
+10 % at tt. At ff_hot and 3.3 V the ring's floor already supplies the load:
+the output sits at the 0.816 V skip threshold (``reg`` averages 0.8165 V at
+10 uA there), the skip comparator regulates, and the control winds down
+from its 0.2 V preset, still falling after 150 us with a 5 mV skip sawtooth.
+The control's response to the step is about 2 mV and is lost in that drift.
+The floor has to track the process and temperature, or the skip threshold
+has to act only at the floor; neither is done yet, and the row stands open
+in ``signoff/pending``.
