@@ -20,9 +20,9 @@ clin_flag lin_flag 0 1p
 iload vout 0 {iload}
 rload vout 0 1g
 
-* The branch has a second, latched operating point with vout near vin less a
-* gate-source drop (about 2.5 V at 3.6 V in): the OTA's NMOS mirror returns to
-* vout, so a high vout lifts the whole OTA with it. Output and taps alone did
+* The branch has a second, latched operating point with vout high (about 2.5 V
+* at 3.6 V in): the OTA's NMOS mirror returns to vout, so a high vout lifts the
+* whole OTA with it. Output and taps alone did
 * not steer ngspice away from it at ss_cold, 1 uA, 3.6 V, so the OTA's own
 * nodes are set near the regulating point as well.
 .nodeset v(vout)=0.77 v(tap_return)=0.4 v(tap_inject)=0.4

@@ -62,7 +62,10 @@ above about 1.1 to 1.25 V, where the feedback tap drives its amplifier into
 the rail and the pass device stays fully on. A plain operating point found it
 in the ``lin_loop`` bench and gave a loop gain below one. That bench now
 steers the operating point to the regulating one with a node set. The
-latched point itself is still there and stands open in ``signoff/pending``.
+latched point itself is still there and is open: no row of the specification
+measures it, so it has no line in ``signoff/pending``. The circuit change (a
+mirror returned to ground, or a clamp that pulls the gate down while the
+output is high) is not made yet.
 
 A node set on the output and taps alone was not enough: the signoff run of
 2026-12-22 on 9016260 found the latched point again at ss_cold, 1 uA, 3.6 V,
