@@ -6,9 +6,15 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check clean
+.PHONY: all sim test check schematics clean
 
 all: $(NETLISTS)
+
+# The schematics are drawn from the cell descriptions and committed with them
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch: cells/%.tcl scripts/schematic.tcl
+	tclsh scripts/schematic.tcl $< $@
 
 # xschem needs its user folder, and an undo buffer in memory when several run at once
 build/cells/%.spice: cells/%.sch | build/cells
@@ -29,6 +35,10 @@ test: all check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check:
+	@for cell in $(CELLS); do \
+	    tclsh scripts/schematic.tcl cells/$$cell.tcl | cmp -s - cells/$$cell.sch \
+	        || { echo "cells/$$cell.sch is not the drawing of cells/$$cell.tcl (make schematics)"; exit 1; }; \
+	done
 	tclsh tests/run.tcl
 
 clean:
