@@ -1,20 +1,14 @@
 # luvran build, main simulation and tests
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bias det_string comp mode fb_string osc power_stage lin out_cap
+CELLS := bias det_string comp mode fb_string osc flying_cell unit_driver vboot_pump lin out_cap
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check schematics clean
+.PHONY: all sim test check clean
 
 all: $(NETLISTS)
-
-# The schematics are drawn from the cell descriptions and committed with them
-schematics: $(CELLS:%=cells/%.sch)
-
-cells/%.sch: cells/%.tcl scripts/schematic.tcl
-	tclsh scripts/schematic.tcl $< $@
 
 # xschem needs its user folder, and an undo buffer in memory when several run at once
 build/cells/%.spice: cells/%.sch | build/cells
@@ -27,7 +21,7 @@ build/cells:
 	mkdir -p $@
 
 sim: all
-	signoff sim signoff/luvran.toml eff --corner tt
+	signoff sim signoff/luvran.toml reg --corner tt --samples 0 --at vdd=3.3 --at iload=1e-5
 
 test: all check
 	@echo "Open items (signoff/pending):"
@@ -35,10 +29,6 @@ test: all check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check:
-	@for cell in $(CELLS); do \
-	    tclsh scripts/schematic.tcl cells/$$cell.tcl | cmp -s - cells/$$cell.sch \
-	        || { echo "cells/$$cell.sch is not the drawing of cells/$$cell.tcl (make schematics)"; exit 1; }; \
-	done
 	tclsh tests/run.tcl
 
 clean:

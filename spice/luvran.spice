@@ -3,7 +3,7 @@
 .include ../build/cells/mode.spice
 .include ../build/cells/fb_string.spice
 .include ../build/cells/osc.spice
-.include ../build/cells/power_stage.spice
+.include power_stage.spice
 .include ../build/cells/lin.spice
 .include ../build/cells/out_cap.spice
 .include det.spice

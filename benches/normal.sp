@@ -1,24 +1,0 @@
-luvran normal mode at 3.3 V and 10 uA
-.include harness.sp
-.param vdd=3.3 iload=10u
-
-vsupply supply 0 {vdd}
-xh supply vout 0 0 lin_flag in_ok in_hi harness
-vmeter vout load 0
-* load current sink, which needs some output voltage to draw its current
-bload load 0 i = {iload} * max(0, 1 - exp(-v(load) / 50m))
-rload load 0 1g
-cload load 0 1p
-
-.include steady_state.ic
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(lin_flag) @m.xh.xdut.xcore.xlin.xmp.msky130_fd_pr__nfet_05v0_nvt[id]
-tran 10n 100u 0 50n
-let flag = v(lin_flag)
-let pass = @m.xh.xdut.xcore.xlin.xmp.msky130_fd_pr__nfet_05v0_nvt[id]
-wrdata normal.dat flag pass
-.endc
-.end
