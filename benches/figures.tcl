@@ -4,7 +4,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 namespace import measure::*
 
-# Steady-state benches start from .ic; the first 40 us let the loops settle
+# Steady-state benches start from .ic; the first 40 us let the loops settle,
+# and the rest of the run is measured
 set settled 40e-6
 set window 10e-6
 
@@ -19,41 +20,46 @@ proc figures::reg {} {
     global settled window
     set data [table reg]
     set t [column $data time]
+    set end [lindex $t end]
     set vout [column $data vout]
-    foreach average [window_averages $t $vout $settled [lindex $t end] $window] {
+    foreach average [window_averages $t $vout $settled $end $window] {
         report vout_avg $average
     }
-    lassign [extremes $t $vout $settled [lindex $t end]] low high
+    lassign [extremes $t $vout $settled $end] low high
     report vout_peak $low
     report vout_peak $high
-    lassign [extremes $t $vout [expr {[lindex $t end] - 2 * $window}] [lindex $t end]] low high
+    lassign [extremes $t $vout [expr {$end - $window}] $end] low high
     report ripple_mv [expr {1e3 * ($high - $low)}]
-}
 
-# Whole ring periods where the ring runs, so that stored energy cancels
-proc figures::eff {} {
-    global settled window
-    set data [table eff]
-    set t [column $data time]
-    set edges [crossings $t [column $data phase] [expr {0.5 * [lindex [column $data vring] end]}] 1]
-    set edges [lmap edge $edges {expr {$edge >= $settled ? $edge : [continue]}}]
+    # whole ring periods where the ring runs, so that stored energy cancels
+    set level [expr {0.5 * [lindex [column $data vring] end]}]
+    set edges [lmap edge [crossings $t [column $data phase] $level 1] {
+        expr {$edge >= $settled ? $edge : [continue]}
+    }]
     if {[llength $edges] >= 3} {
         set from [lindex $edges 0]
         set to [lindex $edges end]
     } else {
         set from $settled
-        set to [lindex $t end]
+        set to $end
     }
     set energy_in [integral $t [column $data pin] $from $to]
-    set energy_out [integral $t [column $data pout] $from $to]
     if {$energy_in <= 0} {
         error "no input energy between $from and $to"
     }
-    report efficiency_pct [expr {100.0 * $energy_out / $energy_in}]
-    report vout_v [average $t [column $data vout] $from $to]
+    report efficiency_pct [expr {100.0 * [integral $t [column $data pout] $from $to] / $energy_in}]
     report iin_ua [expr {1e6 * [average $t [column $data iin] $from $to]}]
-    lassign [extremes $t [column $data vout] $settled [lindex $t end]] low high
-    report ripple_mv [expr {1e3 * ($high - $low)}]
+
+    # normal mode: flag low, pass device idle
+    lassign [extremes $t [column $data flag] $settled $end] low high
+    report flag_v $high
+    foreach average [window_averages $t [column $data pass] $settled $end $window] {
+        report pass_ua [expr {1e6 * $average}]
+    }
+
+    # the ratio latch must hold at a constant input, from the first step on
+    set ratio [column $data ratio]
+    report ratio_changes [expr {[llength [crossings $t $ratio 0.5 1]] + [llength [crossings $t $ratio 0.5 -1]]}]
 }
 
 proc figures::quiescent {} {
@@ -73,33 +79,30 @@ proc figures::startup {} {
     report t_settle_us [expr {1e6 * $time}]
 }
 
-# The ramp starts at 150 us, after start-up at 1.8 V
+# The ramp starts from the steady state at 1.8 V once the loops have settled
 proc figures::ramp {} {
+    global settled
     set data [table ramp]
     set t [column $data time]
-    lassign [extremes $t [column $data vout] 150e-6 [lindex $t end]] low high
+    lassign [extremes $t [column $data vout] $settled [lindex $t end]] low high
     report vout_peak $low
     report vout_peak $high
 }
 
-# The load steps at 60 us
-proc figures::load_step {} {
-    set data [table load_step]
-    set t [column $data time]
-    lassign [extremes $t [column $data vout] 60e-6 [lindex $t end]] low high
-    report vout_low $low
-    report vout_high $high
+# Divider stopped; the input step starts at t = 0
+proc figures::branch_powerup {} {
+    set data [table branch_powerup]
+    report vout_high [peak_after_rise [column $data time] [column $data vout] 0.76]
 }
 
-proc figures::normal {} {
-    global settled window
-    set data [table normal]
+# The load steps once the loops have settled
+proc figures::load_step {} {
+    global settled
+    set data [table load_step]
     set t [column $data time]
-    lassign [extremes $t [column $data flag] $settled [lindex $t end]] low high
-    report flag_v $high
-    foreach average [window_averages $t [column $data pass] $settled [lindex $t end] $window] {
-        report pass_ua [expr {1e6 * $average}]
-    }
+    lassign [extremes $t [column $data vout] $settled [lindex $t end]] low high
+    report vout_low $low
+    report vout_high $high
 }
 
 proc figures::held {} {
@@ -117,11 +120,11 @@ proc figures::lin_loop {} {
     report crossover_khz [expr {1e-3 * $crossover}]
 }
 
-# The load steps at 100 us; the last 50 us give the final value
+# The load steps at 60 us; the last 50 us give the final value
 proc figures::freq_loop {} {
     set data [table freq_loop]
     set t [column $data time]
-    report overshoot_pct [overshoot $t [column $data ctl] 100e-6 [expr {[lindex $t end] - 50e-6}]]
+    report overshoot_pct [overshoot $t [column $data ctl] 60e-6 [expr {[lindex $t end] - 50e-6}]]
 }
 
 # Third full-swing edge among the three phases after run rises

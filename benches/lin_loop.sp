@@ -20,14 +20,6 @@ clin_flag lin_flag 0 1p
 iload vout 0 {iload}
 rload vout 0 1g
 
-* The branch has a second, latched operating point with vout high (about 2.5 V
-* at 3.6 V in): the OTA's NMOS mirror returns to vout, so a high vout lifts the
-* whole OTA with it. Output and taps alone did
-* not steer ngspice away from it at ss_cold, 1 uA, 3.6 V, so the OTA's own
-* nodes are set near the regulating point as well.
-.nodeset v(vout)=0.77 v(tap_return)=0.4 v(tap_inject)=0.4
-.nodeset v(xlin.gate)=1.14 v(xlin.n1)=1.14 v(xlin.cs)=1.53 v(xlin.ms)=0.77
-
 * loop broken at the amplifier input: closed for DC, open for AC
 lbreak tap_return tap_inject 1e9
 cinject inject tap_inject 1

@@ -153,6 +153,19 @@ proc measure::settled_above {ts ys level} {
     return [lindex $rises end]
 }
 
+# Highest y after it first rises through level
+proc measure::peak_after_rise {ts ys level} {
+    set rises [crossings $ts $ys $level 1]
+    if {[llength $rises] == 0} {
+        error "never rises through $level"
+    }
+    set from [lindex $rises 0]
+    if {$from >= [lindex $ts end]} {
+        error "rises through $level only at the last sample"
+    }
+    return [lindex [extremes $ts $ys $from [lindex $ts end]] 1]
+}
+
 # Overshoot of a step response in percent of the step, either direction
 proc measure::overshoot {ts ys step_time settle_from} {
     set initial [value_at $ts $ys $step_time]

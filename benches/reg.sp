@@ -15,9 +15,19 @@ cload load 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout)
-tran 10n 100u 0 50n
+save v(vout) v(supply) i(vsupply) i(vmeter) v(lin_flag)
+save v(xh.xdut.xcore.ph0) v(xh.xdut.xcore.vring) v(xh.xdut.xcore.div3)
+save @m.xh.xdut.xcore.xlin.xmp.msky130_fd_pr__nfet_05v0_nvt[id]
+tran 10n 70u 0 50n
 let vout = v(vout)
-wrdata reg.dat vout
+let iin = -i(vsupply)
+let pin = v(supply) * iin
+let pout = v(vout) * i(vmeter)
+let phase = v(xh.xdut.xcore.ph0)
+let vring = v(xh.xdut.xcore.vring)
+let flag = v(lin_flag)
+let pass = @m.xh.xdut.xcore.xlin.xmp.msky130_fd_pr__nfet_05v0_nvt[id]
+let ratio = v(xh.xdut.xcore.div3) / v(supply)
+wrdata reg.dat vout iin pin pout phase vring flag pass ratio
 .endc
 .end

@@ -21,7 +21,7 @@ cload load 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(lin_flag) @m.xcore.xlin.xmp.msky130_fd_pr__nfet_05v0_nvt[id]
-tran 10n 200u 0 50n uic
+tran 10n 150u 0 50n uic
 let flag = v(lin_flag)
 let pass = @m.xcore.xlin.xmp.msky130_fd_pr__nfet_05v0_nvt[id]
 wrdata startup_offsets.dat flag pass

@@ -33,35 +33,109 @@ proc near {a b {tolerance 1e-6}} {
     expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}
 }
 
-test eff-half {half the input power reaches the load: 50 %} -body {
+# A steady reg table over 70 us: 0.8 V out at 10 uA from 5 uA at 3.2 V, the
+# ring's phase toggling every 5 us, flag and pass current low, ratio held.
+# Each argument overrides one column by a command of the sample index.
+proc reg_table {args} {
+    set columns {time vout iin pin pout phase vring flag pass ratio}
     set rows {}
-    for {set n 0} {$n <= 100} {incr n} {
-        set t [expr {$n * 1e-6}]
-        set phase [expr {($n / 5) % 2 ? 1.4 : 0.0}]
-        lappend rows [list $t 0.8 5e-6 16e-6 8e-6 $phase 1.4]
+    for {set n 0} {$n <= 70} {incr n} {
+        set row [dict create time [expr {$n * 1e-6}] vout 0.8 iin 5e-6 pin 16e-6 pout 8e-6 \
+            phase [expr {($n / 5) % 2 ? 1.4 : 0.0}] vring 1.4 flag 0.01 pass 1e-12 ratio 1.0]
+        foreach {name command} $args {
+            dict set row $name [apply [list n $command] $n]
+        }
+        lappend rows [lmap name $columns {dict get $row $name}]
     }
-    write_table eff {time vout iin pin pout phase vring} $rows
-    set found [figures eff]
+    write_table reg $columns $rows
+}
+
+test reg-windows {one average per whole 10 us window after 40 us, then low and high} -body {
+    reg_table vout {expr {$n == 60 ? 0.75 : ($n == 50 ? 0.86 : 0.80)}}
+    set found [figures reg]
+    list [llength [dict get $found vout_avg]] [dict get $found vout_peak]
+} -result {3 {0.75 0.86}}
+
+test reg-settling-ignored {a peak before 40 us is part of the settling} -body {
+    reg_table vout {expr {$n == 20 ? 0.95 : 0.80}}
+    dict get [figures reg] vout_peak
+} -result {0.8 0.8}
+
+test reg-ripple-last-window {ripple counts only the last 10 us window} -body {
+    reg_table vout {expr {$n == 45 ? 0.90 : ($n == 65 ? 0.81 : 0.80)}}
+    set ripple [dict get [figures reg] ripple_mv]
+    near $ripple 10.0 1e-6
+} -result 1
+
+test reg-efficiency-half {half the input power reaches the load: 50 %} -body {
+    reg_table
+    set found [figures reg]
     list [near [dict get $found efficiency_pct] 50.0] [near [dict get $found iin_ua] 5.0]
 } -result {1 1}
 
-test reg-windows {one average per whole 10 us window after 40 us, then low and high} -body {
-    set rows {}
-    for {set n 0} {$n <= 100} {incr n} {
-        set t [expr {$n * 1e-6}]
-        set vout [expr {$n == 70 ? 0.75 : ($n == 50 ? 0.86 : 0.80)}]
-        lappend rows [list $t $vout]
-    }
-    write_table reg {time vout} $rows
-    set found [figures reg]
-    list [llength [dict get $found vout_avg]] [dict get $found vout_peak]
-} -result {6 {0.75 0.86}}
+test reg-efficiency-quarter {output power a quarter of the input: 25 %, not its inverse} -body {
+    reg_table pout {expr {4e-6}}
+    near [dict get [figures reg] efficiency_pct] 25.0
+} -result 1
 
-test load-step-both-sides {lowest and highest output after the step at 60 us, not before it} -body {
-    write_table load_step {time vout} {{0 0.70} {50e-6 0.90} {60e-6 0.80} {70e-6 0.74} {80e-6 0.86} {130e-6 0.80}}
+test reg-no-input {a run that draws no input energy fails the bench} -body {
+    reg_table pin {expr {0.0}}
+    figures reg
+} -returnCodes error -match glob -result {*no input energy*}
+
+test reg-normal-mode {highest flag after settling, pass current per window in uA} -body {
+    reg_table flag {expr {$n == 55 ? 0.2 : ($n == 10 ? 3.0 : 0.01)}} pass {expr {$n >= 50 && $n < 60 ? 2e-6 : 0.0}}
+    set found [figures reg]
+    list [dict get $found flag_v] [lmap value [dict get $found pass_ua] {expr {round(10 * $value) / 10.0}}]
+} -result {0.2 {0.1 1.9 0.0}}
+
+test reg-ratio-held {a ratio latch that holds changes nothing} -body {
+    reg_table
+    dict get [figures reg] ratio_changes
+} -result 0
+
+test reg-ratio-flip {a false flip and the break that follows count as two changes} -body {
+    reg_table ratio {expr {$n == 30 || $n == 31 ? 0.0 : 1.0}}
+    dict get [figures reg] ratio_changes
+} -result 2
+
+test reg-missing-column {a table without the flag fails the bench} -body {
+    write_table reg {time vout iin pin pout phase vring pass ratio} {{0 0.8 5e-6 16e-6 8e-6 0 1.4 0 1} {70e-6 0.8 5e-6 16e-6 8e-6 0 1.4 0 1}}
+    figures reg
+} -returnCodes error -match glob -result {*no vector flag*}
+
+test load-step-both-sides {lowest and highest output after the step at 40 us, not before it} -body {
+    write_table load_step {time vout} {{0 0.70} {30e-6 0.90} {40e-6 0.80} {50e-6 0.74} {60e-6 0.86} {110e-6 0.80}}
     set found [figures load_step]
     list [dict get $found vout_low] [dict get $found vout_high]
 } -result {0.74 0.86}
+
+test ramp-after-settling {lowest and highest output from the start of the ramp at 40 us} -body {
+    write_table ramp {time vout} {{0 0.60} {39e-6 0.95} {40e-6 0.80} {80e-6 0.86} {120e-6 0.75} {160e-6 0.80}}
+    dict get [figures ramp] vout_peak
+} -result {0.75 0.86}
+
+test branch-powerup-peak {the peak counts once the output has passed 0.76 V} -body {
+    write_table branch_powerup {time vout} {{0 0} {5e-6 0.3} {20e-6 0.78} {30e-6 0.83} {60e-6 0.79} {250e-6 0.77}}
+    dict get [figures branch_powerup] vout_high
+} -result 0.83
+
+test freq-loop-overshoot {overshoot of the control after the step at 60 us, in percent of the step} -body {
+    set rows {}
+    for {set n 0} {$n <= 210} {incr n} {
+        set t [expr {$n * 1e-6}]
+        if {$n <= 60} {
+            set ctl [expr {$n == 30 ? 0.5 : 0.30}]
+        } elseif {$n < 70} {
+            set ctl 0.36
+        } else {
+            set ctl 0.35
+        }
+        lappend rows [list $t $ctl]
+    }
+    write_table freq_loop {time ctl} $rows
+    near [dict get [figures freq_loop] overshoot_pct] 20.0 1e-6
+} -result 1
 
 test startup-settle {settling time is the last rise through 0.76 V} -body {
     write_table startup {time vout} {{0 0} {20e-6 0.5} {40e-6 0.78} {50e-6 0.74} {60e-6 0.80} {150e-6 0.80}}

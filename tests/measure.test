@@ -106,6 +106,18 @@ test settled-never {an output that ends below the level has not settled} -body {
     settled_above {0 1 2} {0 0.8 0.7} 0.76
 } -result {}
 
+test peak-after-rise {the peak counts only after the first rise through the level} -body {
+    peak_after_rise {0 1 2 3 4 5} {0.9 0.5 0.8 0.86 0.79 0.81} 0.76
+} -result 0.86
+
+test peak-before-rise {a higher value before the rise is not the peak} -body {
+    peak_after_rise {0 1 2 3 4} {0.95 0.1 0.77 0.84 0.8} 0.76
+} -result 0.84
+
+test peak-never-rises {an output that never reaches the level fails} -body {
+    peak_after_rise {0 1 2} {0 0.5 0.7} 0.76
+} -returnCodes error -match glob -result {never rises*}
+
 # Overshoot
 
 test overshoot-up {a rising step with 20 % overshoot} -body {
