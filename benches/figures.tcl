@@ -79,17 +79,22 @@ proc figures::startup {} {
     report t_settle_us [expr {1e6 * $time}]
 }
 
+# Lowest and highest output of a bench from the end of settling to the end
+proc settled_extremes {name} {
+    global settled
+    set data [table $name]
+    set t [column $data time]
+    return [extremes $t [column $data vout] $settled [lindex $t end]]
+}
+
 # The ramp starts from the steady state at 1.8 V once the loops have settled
 proc figures::ramp {} {
-    global settled
-    set data [table ramp]
-    set t [column $data time]
-    lassign [extremes $t [column $data vout] $settled [lindex $t end]] low high
+    lassign [settled_extremes ramp] low high
     report vout_peak $low
     report vout_peak $high
 }
 
-# Divider stopped; the input step starts at t = 0
+# Divider stopped, input step from t = 0
 proc figures::branch_powerup {} {
     set data [table branch_powerup]
     report vout_high [peak_after_rise [column $data time] [column $data vout] 0.76]
@@ -97,19 +102,13 @@ proc figures::branch_powerup {} {
 
 # The load steps once the loops have settled
 proc figures::load_step {} {
-    global settled
-    set data [table load_step]
-    set t [column $data time]
-    lassign [extremes $t [column $data vout] $settled [lindex $t end]] low high
+    lassign [settled_extremes load_step] low high
     report vout_low $low
     report vout_high $high
 }
 
 proc figures::held {} {
-    global settled
-    set data [table held]
-    set t [column $data time]
-    lassign [extremes $t [column $data vout] $settled [lindex $t end]] low high
+    lassign [settled_extremes held] low high
     report vout_min $low
 }
 

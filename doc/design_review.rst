@@ -5,8 +5,12 @@ The plan was read against the specification before any circuit was drawn, by
 reviewers who worked concrete cases through it by hand. Each fault below was
 shown with a failing case and fixed in the plan, and no limit of the
 specification was eased. A second reading of the plan added cases 10 to 13.
+Cases 14 to 21 come from a review of the first cut, read as netlists and run
+outside CI at typical and at crossings of the corners. Cases 22 to 29 come
+from a review of the sign-off's cost and of the budget plan that followed it.
 The last column names the bench or run that covers the fault. Where the
-cover is not yet met, ``signoff/pending`` says so.
+cover is not yet met, ``signoff/pending`` says so, and where the fix is not
+built yet the row says that too.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +28,7 @@ cover is not yet met, ``signoff/pending`` says so.
      - breaks the output rows
      - Three units of 2 x 8 pF on the three ring taps, 120 degrees apart, so
        one unit moves per edge (36 mV worst at 3.10 V).
-     - ``reg`` at 3.0 V (``output_*``, ``ripple_mv``), ``normal``
+     - ``reg`` at 3.0 V (``output_*``, ``ripple_mv``, ``normal_pass``)
    * - 2
      - At 1 uA the edges come tens of microseconds apart, so a 10 us window
        does not average the ripple, and the old budget added up to 0.89 V.
@@ -117,7 +121,7 @@ cover is not yet met, ``signoff/pending`` says so.
      - locks the part in linear mode
      - The integrator is frozen only while run is low, and clamped against
        wind-up at the top rate.
-     - ``startup``, ``normal``, and the project's own rows
+     - ``startup``, ``reg`` (``normal_flag``, ``normal_pass``), and the project's own rows
        ``startup_offsets_flag`` and ``startup_offsets_pass``: a start-up at
        3.3 V and 10 uA with 5 mV offsets that lift the linear set point above
        the sag threshold
@@ -130,3 +134,142 @@ cover is not yet met, ``signoff/pending`` says so.
        below the linear set point, and ``lin_loop`` runs with the boost
        circuit connected and settled.
      - ``lin_loop``
+   * - 14
+     - With the divider stopped, a plain operating point at ss_cold, 1 uA and
+       3.6 V found the output near 2.5 V, because the linear OTA's native
+       mirror returned to vout and its gate could never fall below vout. The
+       ``lin_loop`` bench steered round it with node sets on the OTA.
+     - a second operating point far above 0.88 V
+     - The OTA's mirror is a pair of g5v0d10v5 devices returned to vss, so
+       the gate falls to ground and cuts the follower while the output is
+       high. ``lin_loop`` starts from a plain operating point.
+     - ``lin_loop`` at every corner, and the project's own row
+       ``branch_powerup_peak`` (div_stop high, 0 to 3.6 V in 10 us, 0 and
+       1 uA)
+   * - 15
+     - A start-up from 0 to 3.6 V at ff_hot peaked at 0.916 V with 1 uA and
+       0.928 V with no load, and no row looks at the start-up peak.
+     - breaks the output window after start-up
+     - The per-edge decision of case 16. Not built yet.
+     - a start-up peak row at 3.3 and 3.6 V, 1 and 10 uA, with case 16
+   * - 16
+     - The 15 nA skip and sag comparators take about 2 us to decide, while
+       the sag-forced top rate lands packets of up to 30 mV faster than
+       that, so the number of packets in a burst follows numerical detail
+       (``output_average`` at 1 uA, ``output_bounds``, ``line_ramp``,
+       ``load_step_high``).
+     - breaks the output rows at light load
+     - Keep the ring running and let each unit transfer on its edge only on
+       a decision taken before that edge. Not built yet.
+     - ``output_*``, ``line_ramp``, ``load_step_high``
+   * - 17
+     - When run rises after a ratio change, all three units can close at
+       once and lift the output by about 75 mV. A slow fall through the
+       ratio change at tt and 1 uA peaked at 0.895 V.
+     - breaks ``output_bounds`` in ordinary discharge
+     - Release the units one per edge under the decision of case 16. Not
+       built yet.
+     - a row with the input falling slowly through the ratio change at
+       1 uA, with case 16
+   * - 18
+     - At a control of zero the native V-to-I still passes about 25 nA at
+       ff_hot, so the ring's floor supplies the load and the skip
+       comparator regulates.
+     - the frequency loop does not regulate at ff_hot
+     - An enhancement device cuts the V-to-I off, and one sized source sets
+       the floor. Not built yet.
+     - ``freq_loop`` and ``osc_start`` at every corner (open in
+       ``signoff/pending``)
+   * - 19
+     - Offsets over 30 samples reached 5.02 mV (control OTA) and 13.6 mV
+       (linear OTA). Several matched devices were ``m`` copies, which share
+       one mismatch draw in the PDK's model.
+     - breaks both offset mismatch rows
+     - Each matched device is one device with its area in W, L and fingers.
+       Done in the linear OTA (640 um2 input devices, 320 um2 mirror), with
+       2 pF speed-up capacitors on its tap. The control OTA is not resized
+       yet.
+     - ``*_ota_offset_mismatch``, ``lin_loop``
+   * - 20
+     - The ratio latch flipped in one step at a constant input, so every
+       run used a charge tolerance of 0.1 fC, which doubled the run time.
+     - distrusts every transient
+     - About 220 fF of MIM on each node of the ratio latch, so a false flip
+       moves more charge than the simulator's truncation check lets pass.
+       The level shifters of the unit drivers hold by their complementary
+       inputs. The default charge tolerance is back.
+     - the project's own row ``ratio_latch_steady`` on every ``reg`` run
+   * - 21
+     - The power stage held its three units as flat copies, 251 devices in
+       one grid, so the unit to be drawn was not a cell of its own.
+     - blocks drawing the core
+     - Leaves ``flying_cell``, ``unit_driver`` and ``vboot_pump``, with three
+       units and the pump instantiated in ``spice/power_stage.spice``. The
+       flying cell is not drawn yet.
+     - the netlist comparison with the flat stage; DRC and LVS once drawn
+   * - 22
+     - The sign-off took 409 CPU-minutes (62 minutes on 8 cores, about 170
+       on 2), against 120 minutes of CI on a machine that may have 2 cores.
+       reg alone took 182 CPU-minutes, and the control's long settling set
+       the wall time.
+     - nothing lands
+     - KLU and ngspice's default charge tolerance, runs cut to the windows
+       they measure, operating points that converge without the transient
+       fallback, and each step landed on its own.
+     - the CI run's wall and CPU time in the README, and the ledger in
+       ``doc/budget.rst``
+   * - 23
+     - With the default tolerance, ``lin_loop`` at ff_hot, 3.6 V and 1 uA
+       settled in the linear branch's second operating point, and the
+       frequency loop's overshoot rose to 218 % at tt. The tight tolerance
+       had hidden case 14 and part of cases 16 to 18.
+     - a row that passes by numerical accident
+     - The option change lands together with cases 14 and 20, and the runs
+       that it moves are recorded in the design failures.
+     - ``lin_loop`` from a plain operating point at every corner
+   * - 24
+     - Each leaf schematic was written by a script from a Tcl netlist, with
+       every device in one column under one label, so it read as a netlist.
+     - blocks review
+     - The writer and the descriptions are gone. Each leaf is drawn in titled
+       groups by signal flow, with the reason for each size beside its
+       device, and its netlist equals the one before apart from the repairs.
+     - the netlist comparison of each leaf; the rendered leaves
+   * - 25
+     - With every settling window cut, the corners work still lands at 183 to
+       206 CPU-minutes of an 8-core run before the extracted cell, and the
+       model adds 20 to 40.
+     - budget at its edge
+     - A ledger with reserve lines for the extracted cell and the model.
+       Trapezoidal integration was tried on the whole CI run and gave 21.4 %
+       efficiency at tt against 45.6 % with gear, so gear stays.
+     - ``doc/budget.rst``, updated at each landing
+   * - 26
+     - CPU-minutes do not give the wall time on 2 cores, because the runs
+       start in a fixed order and their times change with load.
+     - a gate on the wrong figure
+     - The gate is the wall time of ``time taskset -c 0,1 make test`` on a
+       clean clone, within 105 minutes.
+     - the README's record of that run
+   * - 27
+     - With the default tolerance, ``output_bounds`` and ``output_average``
+       moved by up to 44 mV and 10 mV on some runs, because the length of a
+       light-load burst follows numerical detail.
+     - margin is numerical
+     - Both figures recorded side by side with a second run at a 1 fC
+       charge tolerance, until case 16 makes the bursts deterministic.
+     - the design failures, "Light-load bursts that follow numerical detail"
+   * - 28
+     - ``freq_loop`` at ss_cold settles with a time constant of about 50 us,
+       so a run cut to 150 us read 27 % overshoot where 250 us read 2.4 %.
+     - a cap that forces a wrong figure
+     - At least 150 us after the step, and no run over 10 CPU-minutes.
+     - the per-run times in ``doc/budget.rst``
+   * - 29
+     - CI runs every row at every corner on each landing, so repairs met at
+       tt alone cannot land, and the offset repair moves the linear loop's
+       margin at ff_hot.
+     - steps cannot land
+     - A step lands only when every row it touches holds at all three
+       corners, the offset repair together with the compensation it moves.
+     - each landing's CI

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix. Figures are from the schematic at the corner named.
+Each entry is a failure met while building the circuit and its sign-off, with
+its cause and the fix. Figures are from the schematic at the corner named.
 
 Detector comparator without hysteresis
 --------------------------------------
@@ -57,25 +57,27 @@ current.
 Linear branch with a second, latched operating point
 ----------------------------------------------------
 
-The linear branch has a second DC solution with the output near the input,
+The linear branch had a second DC solution with the output near the input,
 above about 1.1 to 1.25 V, where the feedback tap drives its amplifier into
-the rail and the pass device stays fully on. A plain operating point found it
-in the ``lin_loop`` bench and gave a loop gain below one. That bench now
-steers the operating point to the regulating one with a node set. The
-latched point itself is still there and is open: no row of the specification
-measures it, so it has no line in ``signoff/pending``. The circuit change (a
-mirror returned to ground, or a clamp that pulls the gate down while the
-output is high) is not made yet.
+the rail and the pass device stays fully on. The OTA's native-NMOS mirror
+returned to the output, so a high output lifted the whole amplifier with it
+and the gate could never fall below vout. A plain operating point found
+this state in ``lin_loop`` at ss_cold, 1 uA and 3.6 V (output about 2.5 V,
+loop gain 0.017), and the bench first steered round it with node sets on
+the OTA's own nodes.
 
-A node set on the output and taps alone was not enough: the signoff run of
-2026-12-22 on 9016260 found the latched point again at ss_cold, 1 uA, 3.6 V,
-with the output at about 2.5 V (the pass device at 0.65 V gate-source drop,
-the tap-side input device with no drain-source voltage) and a loop gain of
-0.017. The OTA's native-NMOS mirror returns to the output, so a high output
-lifts the whole amplifier with it. The bench now sets the OTA's own nodes
-(gate, mirror, common source) near the regulating point too, and the margin
-there is 58 degrees (``signoff sim`` of ``lin_loop`` at every corner, 55.6 to
-82.9 degrees over the twelve points).
+The mirror is now a pair of g5v0d10v5 NMOS returned to vss, and the switch
+that opened the old return is gone. While the output is high the mirror
+pulls the gate to ground and cuts the follower at every corner, so
+``lin_loop`` solves from a plain operating point with no node set. At
+ss_cold, 1.8 V and 10 uA the gate sits at about 1.21 V with about 0.32 V of
+headroom left at the tail. The same change gave the input pair and the
+mirror their area as single devices (640 um2 and 320 um2), and the larger
+pair gate got 2 pF speed-up capacitors on its tap in the divider's ratio.
+In the CI run of 9298064, with KLU and the default charge tolerance,
+``lin_loop`` gives 62.2 to 84.5 degrees over its twelve points, and the
+project's own row ``branch_powerup_peak`` (div_stop high, 0 to 3.6 V in
+10 us) stays at or below 0.784 V.
 
 First frequency loop: overshoot and a low efficiency
 ----------------------------------------------------
@@ -113,15 +115,35 @@ Ratio latch that flipped by itself
 ----------------------------------
 
 At a constant 3.3 V the ratio latch of the mode leaf flipped from
-divide-by-three to divide-by-two within one time step of 0.8 ns while
-neither its set nor its reset input moved, and the mode leaf then ran a
-full ratio change. It showed as 38 % overshoot in ``freq_loop`` at tt and as
-a ratio change 20 us into a steady run at ss, -40 C. A latch node holds a few
-femtofarads, so a swing of 3 V moves less charge than ngspice's default
-charge tolerance of 10 fC and the time step was never rejected for its
-truncation error. The simulator options now set a charge tolerance of
-0.1 fC. The same run then measured 10 % overshoot, and each run takes
-about 1.8 times as long.
+divide-by-three to divide-by-two within one time step while neither its set
+nor its reset input moved, and the mode leaf then ran a full ratio change.
+It showed as 38 % overshoot in ``freq_loop`` at tt and as a ratio change
+20 us into a steady run at ss, -40 C. A latch node held a few femtofarads,
+so a 3 V flip moved less charge than ngspice's default charge tolerance of
+10 fC, and the step was never rejected for its truncation error. The first
+fix was a charge tolerance of 0.1 fC, which doubled the run time and hid
+other faults (the second operating point of the linear branch above, and
+part of the light-load bursts below).
+
+With the default tolerance and 35 fF of MIM on each latch node, the latch
+still flipped once in 24 steady runs: at ff_hot, 3.6 V and 10 uA, q fell from
+3.6 V to 0.09 V in one 13 ns step at 87 us with set and reset both at 0 V,
+and the break sequence set it back 0.6 us later. With gear integration the
+truncation estimate of a flip in one step is roughly a fifth of the charge
+moved, and the step passes while that stays under about seven times the
+charge tolerance, so a 3.6 V flip must move more than about 90 fC to be
+caught. Each latch node now carries about 220 fF (a 10 x 10 um MIM), which
+costs nothing in power because the latch switches only at a ratio change,
+and stretches its switching to a few tens of nanoseconds inside the 0.6 us
+break. No flip was seen in the 30 steady runs of ``reg`` over every corner,
+input and load that followed, nor in the 39 of the CI run of 9298064, and
+every ``reg`` run now counts the latch's changes for the project's own row
+``ratio_latch_steady``.
+
+The other cross-coupled pairs of the circuit are the level shifters of the
+unit drivers. Each has complementary inputs, one of which is always high
+while run is high, and a reset while run is low, so one side is always
+pulled down and they hold without added capacitance.
 
 Steady-state preset of the control
 ----------------------------------
@@ -146,3 +168,137 @@ The control's response to the step is about 2 mV and is lost in that drift.
 The floor has to track the process and temperature, or the skip threshold
 has to act only at the floor; neither is done yet, and the row stands open
 in ``signoff/pending``.
+
+Operating points that needed the transient fallback
+---------------------------------------------------
+
+With KLU and the default charge tolerance, the operating point of the
+steady-state benches failed in two ways. At ff_hot, 3.6 V and 10 uA the
+first Newton step from the ``.ic`` state drove a node of the detector
+string so far that the body term of the res_xhigh_po model overflowed
+(``-1.7e157 out of range for ^``), and ngspice reported an error, which
+voids the run. At ss_cold, 1.8 V and 1 uA (``reg`` and ``load_step``) both
+kinds of gmin stepping ran out of iterations, source stepping met a
+singular matrix at the gain node of the linear branch's boost comparator,
+and the transient fallback took over, which signoff notes because it can
+leave a node unsettled.
+
+The simulator options now skip the direct Newton step (``noopiter``) and
+give each operating-point attempt 1000 iterations in place of 100
+(``itl1=1000``). Both failing cases then converge by gmin stepping, and no
+run of the sign-off needs the fallback. More gmin or source steps
+(``gminsteps=100``, ``srcsteps=100``) did not help. A 1 TOhm shunt on every
+node (``rshunt``) also converged, but it adds a path to every node of a
+circuit that runs on nanoamperes, so it was not kept.
+
+Light-load bursts that follow numerical detail
+----------------------------------------------
+
+At 1 uA the ring runs at its floor and the skip comparator holds the
+divider. When the output falls below the skip threshold, the 15 nA
+comparator takes about 2 us to decide, and one to three phase edges pass
+in that time, each lifting the output by about 18 mV at 2.4 V in
+divide-by-two. Which it is depends on where the edges fall relative to the
+comparator's decision, and that follows numerical detail: the 10 us window
+at 2.4 V moves by up to 30 mV between runs that differ only in the
+simulator's options. The fix is the decision
+taken before each phase edge (design review case 16), which is not built
+yet, so ``output_average`` stays open.
+
+The worst points of the CI run of 9298064 (default charge tolerance) were
+run once more with a charge tolerance of 1 fC
+(``chgtol=1e-15`` added to the options, ``signoff sim ... reg`` at 2.4 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (2.4 V)
+     - 10 us windows, default
+     - 10 us windows, 1 fC
+     - Lowest and highest, default
+     - Lowest and highest, 1 fC
+   * - ss_cold, 1 uA
+     - 0.8310 to 0.8535 V
+     - 0.8220 to 0.8231 V
+     - 0.8144 to 0.8685 V
+     - 0.8136 to 0.8319 V
+   * - ff_hot, 1 uA
+     - 0.8272 to 0.8436 V
+     - 0.8247 to 0.8321 V
+     - 0.8131 to 0.8579 V
+     - 0.8131 to 0.8429 V
+   * - tt, 10 uA
+     - 0.8139 to 0.8300 V
+     - 0.8162 to 0.8229 V
+     - 0.8032 to 0.8503 V
+     - 0.8011 to 0.8576 V
+   * - tt, 1 uA
+     - 0.8227 to 0.8229 V
+     - 0.8226 to 0.8233 V
+     - 0.8140 to 0.8308 V
+     - 0.8138 to 0.8309 V
+
+The 1 fC runs meet ``output_average`` at every point and the default runs
+miss it at ss_cold and ff_hot, 1 uA, so the row's margin is numerical in
+both directions. ``output_bounds`` is met in both (highest 0.8685 V), with
+up to 26 mV of its margin decided the same way.
+
+Sign-off too slow for CI
+------------------------
+
+The CI run of ec48e35 took 409 CPU-minutes and 62 minutes on 8 cores, where
+CI stops at 120 minutes and may have 2 cores. The 0.1 fC charge tolerance
+quadrupled the time points of every switching run, the steady-state
+benches ran 60 us past a 40 us settling, ``ramp`` started from 0 V and
+settled for 150 us before its 90 us ramp, ``eff`` and ``normal`` ran the
+same deck as ``reg`` at 3.3 V and 10 uA, and the operating points of
+``reg``, ``load_step``, ``freq_loop`` and ``offsets`` needed the transient
+fallback.
+
+Once the ratio latch held by its own capacitance and the linear branch had
+one operating point, the tight tolerance went, and KLU took over from
+ngspice's own solver. ``reg`` now prints the efficiency and normal-mode
+figures, and ``eff`` and ``normal`` are gone. The steady-state benches stop
+30 us after the settling, which leaves three windows and one light-load
+period. ``ramp`` starts from the steady state at 1.8 V. ``load_step`` and
+``freq_loop`` step at 40 and 60 us, and ``freq_loop`` keeps 150 us after its
+step, three of the control's time constants at ss_cold. ``startup_offsets``
+runs 150 us. The cost of each bench before and after is in
+``doc/budget.rst``.
+
+Figures that moved with the default tolerance and the repairs
+-------------------------------------------------------------
+
+Against the CI run of ec48e35 (0.1 fC charge tolerance, old linear OTA),
+the CI run of 9298064 moved these figures by more than
+10 mV or one point:
+
+- ``efficiency_typical`` rose from 45.56 % to 46.93 % at tt. The charge
+  tolerance makes the difference: the same ``reg`` run at tt, 3.3 V and
+  10 uA reads 45.43 % with ``chgtol=1e-16`` added and 46.93 % without
+  (``signoff sim ... reg --corner tt``), so about 1.5 points of the
+  efficiency rest on how finely the switch edges are integrated.
+- ``output_bounds`` fell from 0.8801 V (tt, 2.4 V, 10 uA) to 0.8685 V
+  (ss_cold, 2.4 V, 1 uA), and ``load_step_high`` rose from 0.8815 V (tt) to
+  0.9049 V (ff_hot). Both follow the length of the bursts past the skip
+  comparator (see "Light-load bursts that follow numerical detail").
+- ``line_ramp`` fell from 0.8998 V (ss_cold) to 0.8887 V (tt). The ramp
+  now starts from the steady state at 1.8 V, and its peak is set by the
+  same bursts after the falling ratio change.
+- ``output_average_mismatch`` and ``output_bounds_mismatch`` rose from
+  0.7717 V and 0.7575 V to 0.7850 V and 0.7750 V at their lowest. The
+  mismatch of each sample is drawn device by device in netlist order, and
+  the redrawn leaves list their devices in another order and the linear
+  OTA and the mode leaf have new devices, so the four samples are new draws.
+- ``startup`` at ss_cold grew from 32.8 us to 58.7 us, still under its
+  100 us limit. The larger linear OTA slows the start-up through the
+  linear branch: with the old ``lin`` leaf in the same circuit the bench
+  reads 30.0 us at ss_cold and 23.4 us at tt, against 58.7 us and 42.5 us
+  (``signoff sim ... startup`` at 3.3 V and 10 uA).
+- ``linear_phase_margin`` rose from 55.6 to 62.2 degrees and
+  ``linear_ota_offset_mismatch`` fell from 13.6 mV to 2.79 mV with the new
+  linear OTA.
+- ``frequency_loop_overshoot`` fell from 416 % to 172 % at ff_hot, and rose
+  from 10 % to 14 % at tt, with the shorter settling before the step and
+  the default tolerance. At ff_hot it is still open for the reason in
+  "Ring floor too fast at ff_hot".

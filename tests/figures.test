@@ -115,6 +115,11 @@ test ramp-after-settling {lowest and highest output from the start of the ramp a
     dict get [figures ramp] vout_peak
 } -result {0.75 0.86}
 
+test held-lowest {lowest output after settling, not during it} -body {
+    write_table held {time vout} {{0 0.50} {39e-6 0.60} {40e-6 0.80} {55e-6 0.76} {70e-6 0.79}}
+    dict get [figures held] vout_min
+} -result 0.76
+
 test branch-powerup-peak {the peak counts once the output has passed 0.76 V} -body {
     write_table branch_powerup {time vout} {{0 0} {5e-6 0.3} {20e-6 0.78} {30e-6 0.83} {60e-6 0.79} {250e-6 0.77}}
     dict get [figures branch_powerup] vout_high

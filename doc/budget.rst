@@ -1,0 +1,148 @@
+Sign-off budget
+===============
+
+CI stops at 120 minutes and may run on a machine with only 2 cores, so the
+sign-off must end within 105 minutes of ``time taskset -c 0,1 make test`` on a
+clean clone, and no ngspice run may take more than 10 CPU-minutes. signoff
+runs as many simulations at once as it has cores, in the order in which it
+reads the rows, so the project's own rows at the end of
+``signoff/luvran.toml`` run last. Their longest run takes 4 minutes, so the
+two cores end close together.
+
+Cost per bench
+--------------
+
+CPU-minutes per bench, summed over its runs, with the longest run. The two
+earlier columns are from CI runs of ec48e35 on 8 cores, as configured
+(0.1 fC charge tolerance, ngspice's own solver) and with only the options
+changed to ``method=gear klu``. The later columns are from this layout of
+the benches: the sign-off run of 9298064 on 8 cores (``signoff run`` of the
+working tree that became that commit), and ``.ci/run`` on a clean clone of
+9298064 under ``taskset -c 0,1`` with an empty HOME. Both runs gave the same
+figures to the last digit. Each run's time is taken from
+its folder, from the deck written to the log's last line, so on a loaded
+machine it is close to its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ec48e35, 8 cores
+     - ec48e35 with KLU, 8 cores
+     - 9298064, 8 cores
+     - 9298064, 2 cores
+     - Longest run, 2 cores
+   * - reg
+     - 39
+     - 182
+     - 118
+     - 65.6
+     - 50.6
+     - 2.7
+   * - freq_loop
+     - 3
+     - 42
+     - 21
+     - 14.9
+     - 12.6
+     - 5.8
+   * - ramp
+     - 3
+     - 37
+     - 20
+     - 13.6
+     - 12.4
+     - 4.7
+   * - load_step
+     - 9
+     - 34
+     - 18
+     - 16.2
+     - 14.0
+     - 2.6
+   * - startup_offsets
+     - 3
+     - 30
+     - not recorded
+     - 8.8
+     - 8.4
+     - 4.0
+   * - startup
+     - 6
+     - 19
+     - not recorded
+     - 10.5
+     - 8.8
+     - 3.1
+   * - held (and normal before)
+     - 3 (6 before)
+     - 29
+     - not recorded
+     - 5.3
+     - 4.5
+     - 1.8
+   * - eff
+     - none (3 before)
+     - 20
+     - not recorded
+     - folded into reg
+     - folded into reg
+     -
+   * - branch_powerup (new)
+     - 6
+     -
+     -
+     - 2.3
+     - 2.3
+     - 0.4
+   * - offsets
+     - 33
+     - 35
+     - 2
+     - 2.0
+     - 1.9
+     - 0.6
+   * - quiescent, det, osc_start, lin_loop
+     - 50
+     - 5
+     - not recorded
+     - 3.7
+     - 3.5
+     - 0.4
+   * - Total
+     - 155
+     - 409
+     - 202
+     - 142.9
+     - 118.9
+     - 5.8
+
+Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
+configured, 32 minutes with KLU (84 minutes on 2 cores), and for 9298064
+20 minutes on 8 cores and 61.5 minutes on 2 cores (119 CPU-minutes).
+
+Reserve for later steps
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Estimate, 2 cores
+     - Basis
+   * - Drawn flying cell put back into every row
+     - about 8 % more on every switching run, about 9 CPU-minutes
+     - one ``reg`` run at tt, 1.8 V and 10 uA with the extracted cell
+       (capacitance only, the drawing kept outside the project until it is
+       put back) took 167 s beside 155 s on the schematic, each alone on
+       one core
+   * - The model's command bench at three corners, with its own efficiency
+       deck, its planted fault rerun, and the flow of the mode logic
+     - 20 to 40 CPU-minutes
+     - three ``reg``-length efficiency decks and the block simulations,
+       doubled for the fault rerun, and a few minutes of flow
+   * - Rows of the remaining repairs (start-up peak, slow ratio change at
+       1 uA)
+     - about 15 CPU-minutes
+     - twelve start-up runs and three slow ramps of ``ramp``'s length
