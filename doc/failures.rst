@@ -70,8 +70,10 @@ The mirror is now a pair of g5v0d10v5 NMOS returned to vss, and the switch
 that opened the old return is gone. While the output is high the mirror
 pulls the gate to ground and cuts the follower at every corner, so
 ``lin_loop`` solves from a plain operating point with no node set. At
-ss_cold, 1.8 V and 10 uA the gate sits at about 1.21 V with about 0.32 V of
-headroom left at the tail. The same change gave the input pair and the
+ss_cold, 1.8 V and 10 uA the gate sits at 1.211 V and the pair's common
+source at 1.531 V, so the pair's output side keeps 0.32 V and the tail
+0.27 V (the operating point of ``lin_loop``'s deck from the CI run of
+9298064, printed by hand). The same change gave the input pair and the
 mirror their area as single devices (640 um2 and 320 um2), and the larger
 pair gate got 2 pF speed-up capacitors on its tap in the divider's ratio.
 In the CI run of 9298064, with KLU and the default charge tolerance,
@@ -128,11 +130,11 @@ part of the light-load bursts below).
 With the default tolerance and 35 fF of MIM on each latch node, the latch
 still flipped once in 24 steady runs: at ff_hot, 3.6 V and 10 uA, q fell from
 3.6 V to 0.09 V in one 13 ns step at 87 us with set and reset both at 0 V,
-and the break sequence set it back 0.6 us later. With gear integration the
-truncation estimate of a flip in one step is roughly a fifth of the charge
-moved, and the step passes while that stays under about seven times the
-charge tolerance, so a 3.6 V flip must move more than about 90 fC to be
-caught. Each latch node now carries about 220 fF (a 10 x 10 um MIM), which
+and the break sequence set it back 0.6 us later. By our estimate, gear
+integration puts the truncation error of a flip in one step at roughly a
+fifth of the charge moved, and the step passes while that error stays under
+about seven times the charge tolerance, so a 3.6 V flip must move more than
+about 90 fC to be caught. Each latch node now carries about 220 fF (a 10 x 10 um MIM), which
 costs nothing in power because the latch switches only at a ratio change,
 and stretches its switching to a few tens of nanoseconds inside the 0.6 us
 break. No flip was seen in the 30 steady runs of ``reg`` over every corner,
