@@ -120,7 +120,10 @@ machine it is close to its CPU time.
 
 Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
 configured, 32 minutes with KLU (84 minutes on 2 cores), and for 9298064
-20 minutes on 8 cores and 61.5 minutes on 2 cores (119 CPU-minutes).
+20 minutes on 8 cores and 61.5 minutes on 2 cores (119 CPU-minutes). The
+same work on a clean clone of e159429 took 71.8 minutes on 2 cores
+(140 CPU-minutes, longest run 7.2 minutes of ``ramp`` at ff_hot), with the
+same figures, so the budget has to allow for a sixth more than the best run.
 
 Reserve for later steps
 -----------------------

@@ -63,7 +63,11 @@ The run ended SIGNOFF OPEN after 3692 s of wall time (61.5 minutes) on
 that CI can spend on a 2-core machine. No ngspice run took more than
 5.8 minutes, and no operating point needed ngspice's transient fallback. The
 same commit on 8 cores took 20 minutes and gave the same figures to the last
-digit. The cost of each bench, and the reserve that later steps need, are
+digit. A second 2-core run, on a clean clone of e159429 (the same circuit and
+benches, with documents and one shared measurement helper changed), gave
+the same figures in 4309 s (71.8 minutes) and 8372 s of CPU time, with its
+longest ngspice run at 7.2 minutes, so the same work varied by a sixth in
+time between two runs on this machine. The cost of each bench, and the reserve that later steps need, are
 in `doc/budget.rst`. `make sim` prints 0.805 V, 7.9 mV of ripple and
 46.9 % efficiency at tt, 3.3 V and 10 uA.
 
