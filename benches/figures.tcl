@@ -16,18 +16,25 @@ proc table {name} {
 
 namespace eval figures {}
 
+# Output averaged over each 10 us window, and its lowest and highest value
+proc report_output {t vout from} {
+    global window
+    set end [lindex $t end]
+    foreach average [window_averages $t $vout $from $end $window] {
+        report vout_avg $average
+    }
+    lassign [extremes $t $vout $from $end] low high
+    report vout_peak $low
+    report vout_peak $high
+}
+
 proc figures::reg {} {
     global settled window
     set data [table reg]
     set t [column $data time]
     set end [lindex $t end]
     set vout [column $data vout]
-    foreach average [window_averages $t $vout $settled $end $window] {
-        report vout_avg $average
-    }
-    lassign [extremes $t $vout $settled $end] low high
-    report vout_peak $low
-    report vout_peak $high
+    report_output $t $vout $settled
     lassign [extremes $t $vout [expr {$end - $window}] $end] low high
     report ripple_mv [expr {1e3 * ($high - $low)}]
 
@@ -77,6 +84,19 @@ proc figures::startup {} {
         error "the output never settles above 0.76 V within [lindex $t end] s"
     }
     report t_settle_us [expr {1e6 * $time}]
+    report vout_high [peak_after_rise $t [column $data vout] 0.76]
+}
+
+# Cold start at 0 us; the measured part begins at 100 us
+proc figures::cold_reg {} {
+    set data [table cold_reg]
+    report_output [column $data time] [column $data vout] 100e-6
+}
+
+# The input starts back up from 1.2 V at 65 us
+proc figures::brownout {} {
+    set data [table brownout]
+    report vout_high [peak_once_above [column $data time] [column $data vout] 65e-6 0.76]
 }
 
 # Lowest and highest output of a bench from the end of settling to the end

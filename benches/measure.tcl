@@ -166,6 +166,25 @@ proc measure::peak_after_rise {ts ys level} {
     return [lindex [extremes $ts $ys $from [lindex $ts end]] 1]
 }
 
+# Highest y from the first time at or after from at which y is at or above level
+proc measure::peak_once_above {ts ys from level} {
+    set start {}
+    if {[value_at $ts $ys $from] >= $level} {
+        set start $from
+    } else {
+        foreach rise [crossings $ts $ys $level 1] {
+            if {$rise > $from} {
+                set start $rise
+                break
+            }
+        }
+    }
+    if {$start eq {} || $start >= [lindex $ts end]} {
+        error "never reaches $level after $from"
+    }
+    return [lindex [extremes $ts $ys $start [lindex $ts end]] 1]
+}
+
 # Overshoot of a step response in percent of the step, either direction
 proc measure::overshoot {ts ys step_time settle_from} {
     set initial [value_at $ts $ys $step_time]

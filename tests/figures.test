@@ -148,6 +148,32 @@ test startup-settle {settling time is the last rise through 0.76 V} -body {
     near $time 53.3333 1e-5
 } -result 1
 
+test startup-peak {the start-up peak counts once the output has passed 0.76 V} -body {
+    write_table startup {time vout} {{0 0} {20e-6 0.5} {30e-6 0.78} {35e-6 0.91} {60e-6 0.80} {150e-6 0.80}}
+    dict get [figures startup] vout_high
+} -result 0.91
+
+test brownout-return {the restart peak counts from the return of the input at 65 us, not from the steady state before} -body {
+    write_table brownout {time vout} {{0 0.80} {20e-6 0.86} {40e-6 0.70} {60e-6 0.53} {70e-6 0.68} {72e-6 0.90} {80e-6 0.82} {130e-6 0.80}}
+    dict get [figures brownout] vout_high
+} -result 0.9
+
+test brownout-no-return {an output that never comes back above 0.76 V fails the bench} -body {
+    write_table brownout {time vout} {{0 0.80} {40e-6 0.70} {60e-6 0.53} {130e-6 0.60}}
+    figures brownout
+} -returnCodes error -match glob -result {*never reaches 0.76*}
+
+test cold-reg-windows {twenty 10 us windows from 100 us, with the lowest and highest output after 100 us} -body {
+    set rows {}
+    for {set n 0} {$n <= 300} {incr n} {
+        set vout [expr {$n < 100 ? ($n == 50 ? 0.95 : 0.60) : ($n == 150 ? 0.90 : ($n == 250 ? 0.74 : 0.80))}]
+        lappend rows [list [expr {$n * 1e-6}] $vout]
+    }
+    write_table cold_reg {time vout} $rows
+    set found [figures cold_reg]
+    list [llength [dict get $found vout_avg]] [dict get $found vout_peak]
+} -result {20 {0.74 0.9}}
+
 test startup-never {an output that never settles fails the bench} -body {
     write_table startup {time vout} {{0 0} {20e-6 0.5} {150e-6 0.7}}
     figures startup

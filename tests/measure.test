@@ -118,6 +118,23 @@ test peak-never-rises {an output that never reaches the level fails} -body {
     peak_after_rise {0 1 2} {0 0.5 0.7} 0.76
 } -returnCodes error -match glob -result {never rises*}
 
+test peak-once-above-dip {after a dip the peak counts from the return through the level} -body {
+    peak_once_above {0 1 2 3 4 5 6} {0.90 0.85 0.50 0.70 0.80 0.87 0.82} 1.5 0.76
+} -result 0.87
+
+test peak-once-above-already {an output already above the level counts from the start time} -body {
+    peak_once_above {0 1 2 3 4} {0.95 0.78 0.84 0.81 0.80} 1 0.76
+} -result 0.84
+
+test peak-once-above-late-higher {a higher value after an earlier one is the peak, in either order} -body {
+    list [peak_once_above {0 1 2 3} {0.5 0.80 0.86 0.82} 0 0.76] \
+         [peak_once_above {0 1 2 3} {0.5 0.86 0.80 0.82} 0 0.76]
+} -result {0.86 0.86}
+
+test peak-once-above-never {an output that stays below the level after the start time fails} -body {
+    peak_once_above {0 1 2 3} {0.9 0.5 0.6 0.7} 1 0.76
+} -returnCodes error -match glob -result {never reaches*}
+
 # Overshoot
 
 test overshoot-up {a rising step with 20 % overshoot} -body {
