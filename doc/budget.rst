@@ -6,7 +6,7 @@ sign-off must end within 105 minutes of ``time taskset -c 0,1 make test`` on a
 clean clone, and no ngspice run may take more than 10 CPU-minutes. signoff
 runs as many simulations at once as it has cores, in the order in which it
 reads the rows, so the project's own rows at the end of
-``signoff/luvran.toml`` run last. Their longest run takes 4 minutes, so the
+``signoff/luvran.toml`` run last. Their longest run takes 3 minutes, so the
 two cores end close together.
 
 Cost per bench
@@ -17,11 +17,13 @@ earlier columns are from CI runs of ec48e35 on 8 cores, as configured
 (0.1 fC charge tolerance, ngspice's own solver) and with only the options
 changed to ``method=gear klu``. The later columns are from this layout of
 the benches: the sign-off run of 9298064 on 8 cores (``signoff run`` of the
-working tree that became that commit), and ``.ci/run`` on a clean clone of
-9298064 under ``taskset -c 0,1`` with an empty HOME. Both runs gave the same
-figures to the last digit. Each run's time is taken from
-its folder, from the deck written to the log's last line, so on a loaded
-machine it is close to its CPU time.
+working tree that became that commit), and ``.ci/run`` on clean clones of
+9298064 and of 3b0fba9 under ``taskset -c 0,1`` with an empty HOME. 3b0fba9
+adds the start-up peak at 2.4, 2.7 and 3.6 V, the brown-out and the run on
+slow devices at 125 C, and gave the same figures as 9298064 on every row
+that both have. Each run's time is taken from its folder, from the deck
+written to the log's last line, so on a loaded machine it is close to its
+CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -32,91 +34,120 @@ machine it is close to its CPU time.
      - ec48e35 with KLU, 8 cores
      - 9298064, 8 cores
      - 9298064, 2 cores
-     - Longest run, 2 cores
+     - 3b0fba9, 2 cores
+     - Longest run, 3b0fba9
    * - reg
      - 39
      - 182
      - 118
      - 65.6
      - 50.6
-     - 2.7
+     - 54.2
+     - 3.2
    * - freq_loop
      - 3
      - 42
      - 21
      - 14.9
      - 12.6
-     - 5.8
+     - 11.5
+     - 5.5
    * - ramp
      - 3
      - 37
      - 20
      - 13.6
      - 12.4
-     - 4.7
+     - 11.3
+     - 4.0
    * - load_step
      - 9
      - 34
      - 18
      - 16.2
      - 14.0
-     - 2.6
+     - 13.4
+     - 2.8
    * - startup_offsets
      - 3
      - 30
      - not recorded
      - 8.8
      - 8.4
-     - 4.0
+     - 6.7
+     - 3.0
    * - startup
-     - 6
+     - 24 (6 before)
      - 19
      - not recorded
      - 10.5
      - 8.8
-     - 3.1
+     - 25.1
+     - 2.9
    * - held (and normal before)
      - 3 (6 before)
      - 29
      - not recorded
      - 5.3
      - 4.5
-     - 1.8
+     - 4.1
+     - 1.7
    * - eff
      - none (3 before)
      - 20
      - not recorded
      - folded into reg
      - folded into reg
+     - folded into reg
      -
-   * - branch_powerup (new)
+   * - brownout (new)
+     - 3
+     -
+     -
+     -
+     -
+     - 5.6
+     - 2.2
+   * - cold_reg (new)
+     - 2
+     -
+     -
+     -
+     -
+     - 2.9
+     - 2.0
+   * - branch_powerup
      - 6
      -
      -
      - 2.3
      - 2.3
-     - 0.4
+     - 1.7
+     - 0.3
    * - offsets
      - 33
      - 35
      - 2
      - 2.0
      - 1.9
-     - 0.6
+     - 1.6
+     - 0.5
    * - quiescent, det, osc_start, lin_loop
      - 50
      - 5
      - not recorded
      - 3.7
      - 3.5
-     - 0.4
+     - 2.5
+     - 0.3
    * - Total
-     - 155
+     - 178
      - 409
      - 202
      - 142.9
      - 118.9
-     - 5.8
+     - 140.5
+     - 5.5
 
 Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
 configured, 32 minutes with KLU (84 minutes on 2 cores), and for 9298064
@@ -124,6 +155,8 @@ configured, 32 minutes with KLU (84 minutes on 2 cores), and for 9298064
 same work on a clean clone of e159429 took 71.8 minutes on 2 cores
 (140 CPU-minutes, longest run 7.2 minutes of ``ramp`` at ff_hot), with the
 same figures, so the budget has to allow for a sixth more than the best run.
+3b0fba9, with its 23 more runs, took 71.5 minutes on 2 cores
+(141 CPU-minutes, longest run 5.5 minutes of ``freq_loop`` at ss_cold).
 
 Reserve for later steps
 -----------------------
@@ -145,7 +178,12 @@ Reserve for later steps
      - 20 to 40 CPU-minutes
      - three ``reg``-length efficiency decks and the block simulations,
        doubled for the fault rerun, and a few minutes of flow
-   * - Rows of the remaining repairs (start-up peak, slow ratio change at
-       1 uA)
-     - about 15 CPU-minutes
-     - twelve start-up runs and three slow ramps of ``ramp``'s length
+   * - Row of the slow ratio change at 1 uA
+     - about 10 CPU-minutes
+     - three slow ramps of ``ramp``'s length. The start-up peak rows,
+       estimated together with it at 15, took 25 CPU-minutes
+   * - A decision taken before each phase edge
+     - about five times every switching run
+     - one ``reg`` run at tt, 3.3 V and 10 uA took 351 s with a clocked
+       skip comparator and a gate per unit, against 73 s (Design failures,
+       "Several units transfer before the skip comparator decides")

@@ -273,3 +273,10 @@ built yet the row says that too.
      - A step lands only when every row it touches holds at all three
        corners, the offset repair together with the compensation it moves.
      - each landing's CI
+   * - 30
+     - Start-ups and brown-out restarts land packets before the skip
+       comparator decides (0.911 V at ff_hot, 2.7 V, 1 uA).
+     - breaks the output window
+     - Case 16's decision, tried but five times slower to simulate. Not
+       built.
+     - ``startup_peak``, ``restart_peak``, ``slow_hot_*``

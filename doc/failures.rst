@@ -197,8 +197,8 @@ Light-load bursts that follow numerical detail
 ----------------------------------------------
 
 At 1 uA the ring runs at its floor and the skip comparator holds the
-divider. When the output falls below the skip threshold, the 15 nA
-comparator takes about 2 us to decide, and one to three phase edges pass
+divider. When the output falls below the skip threshold, the skip
+comparator (67 nA of tail current at tt) takes about 2 us to decide, and one to three phase edges pass
 in that time, each lifting the output by about 18 mV at 2.4 V in
 divide-by-two. Which it is depends on where the edges fall relative to the
 comparator's decision, and that follows numerical detail: the 10 us window
@@ -244,6 +244,74 @@ The 1 fC runs meet ``output_average`` at every point and the default runs
 miss it at ss_cold and ff_hot, 1 uA, so the row's margin is numerical in
 both directions. ``output_bounds`` is met in both (highest 0.8685 V), with
 up to 26 mV of its margin decided the same way.
+
+Several units transfer before the skip comparator decides
+---------------------------------------------------------
+
+Once the output has passed 0.76 V it must stay within 0.72 to 0.88 V, but it
+leaves that window in three ordinary cases. In the CI run of 3b0fba9 a cold
+start passes 0.88 V at 7 of 24 points, every one a start into
+divide-by-two at 2.4 or 2.7 V, a restart from a brown-out passes it at every
+corner (0.908 to 0.972 V), and a steady run on slow devices at 125 C
+averages 0.853 V over one 10 us window. On a cold start to 2.7 V at ff_hot
+and 1 uA (``startup_peak``), the units start to transfer at about 26.4 us,
+when the ring rail reaches 0.75 V. The linear branch holds the output at
+0.734 V, below the sag threshold, so the ring runs at its top rate and the
+three units transfer on successive edges about 0.1 us apart, lifting the
+output by 10 to 17 mV each. The output passes the skip threshold at
+27.03 us, the skip comparator decides at 27.40 us, and the output peaks at
+0.911 V. After a brown-out to 1.2 V at tt and 10 uA (``restart_peak``), the
+output has fallen to 0.13 V when run rises again. The sag comparator forces
+the top rate, the control has risen to about 0.9 V, and packets of about
+30 mV land every 0.1 us. The skip comparator holds the ring 0.31 us after
+the output passes its threshold, at 0.910 V, and the packets already under
+way take the output to 0.960 V. At the ratio change that follows, two units
+transfer together when run rises. On slow devices at 125 C and 2.8 V
+(``slow_hot_average``) the skip comparator regulates, and one 10 us window
+at 1 uA averages 0.853 V. At 10 uA one release of the ring let three
+packets through before the hold, and the output reached 0.871 V.
+
+In every case the charge that reaches the output between two decisions is
+not bounded. The skip comparator takes 0.3 to 0.5 us to decide on these
+slopes, which is three to five edges at the top rate, and a packet in
+divide-by-two is 25 mV at 2.7 V and 36 mV at 3.1 V. The decision taken
+before each phase edge, with one unit released per edge (design review
+cases 16 and 17), is the planned fix. Each attempt below was run on the
+schematic outside CI (start-up to 2.7 V at ff_hot and 1 uA unless named)
+and none is landed.
+
+1. The ring kept running, with a gate in front of each unit driver that
+   lets the unit follow its phase only at its own edge and only if the
+   skip decision sampled just before that edge allowed it. The output
+   peaked at 0.924 V, because the decision itself was no faster. The
+   small latches of these gates flipped in one time step with the default
+   charge tolerance, as the ratio latch had, until their keepers were
+   starved by the ring's bias mirrors.
+2. The same gates with a clocked skip comparator: a cascoded PMOS pair
+   from vin integrating onto a cross-coupled NMOS latch, reset after every
+   phase edge by a pulse from the parity of the three phases, with its tail
+   current following the ring's bias. It decided within 50 to 90 ns, and
+   the peak fell to 0.860 V. One ``reg`` run at tt, 3.3 V and 10 uA then
+   took 351 s of CPU against 73 s, with 42.5 % efficiency against 46.9 %
+   and 32.5 mV of ripple against 7.9 mV. The latch needed a reset pulse
+   about twice as long as the first one, and the pair drains equalized
+   during reset, because at ff_hot its last decision otherwise biased the
+   next one by 7 to 13 mV. The comparator alone, with its phase inputs
+   tied, made the run 40 % slower. At that cost every switching run of
+   the sign-off would take about five times as long, which CI on 2 cores
+   cannot hold.
+3. The skip comparator at four times its current: 0.910 V, and 0.926 V
+   with its second stage scaled as well. Its delay is set by the slewing
+   of its high-impedance nodes, not by the current alone. A first-stage
+   resistor of a half or a quarter of its value gave 0.918 and 0.934 V.
+4. In a trial run with an ideal clamp holding the control at zero until
+   the divider starts, and one sag unit in place of eight, the peak was
+   0.872 V at this point. The clamp alone left 0.917 V. The sag boost
+   carries the load step, so this was not built.
+
+The rows ``startup_peak``, ``restart_peak`` and ``slow_hot_average`` stay
+open in ``signoff/pending`` until a per-edge decision fits the sign-off's
+time.
 
 Sign-off too slow for CI
 ------------------------

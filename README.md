@@ -44,13 +44,13 @@ the gates of the switches whose source sits at vout.
 | ibias | input | 100 nA | Bias current sunk into the IP, drawn from vin |
 | lin_off | input | 0 or vin | Test pin, holds the linear branch off (pulled down inside) |
 | div_stop | input | 0 or vin | Test pin, stops the divider (pulled down inside) |
-| lin_flag | output | 0 or vin | High while the linear branch carries more than about 2 uA |
+| lin_flag | output | 0 or vin | High while the linear branch carries more than a few microamperes (the trip point is set by the mirror ratio and not measured). With 1.8 V in on slow devices at -40 C it stays low |
 | in_ok, in_hi | output | 0 or vin | Detector decisions, for production test |
 
 ## Results
 
 Figures from `signoff run signoff/luvran.toml`, run by `.ci/run` under
-`taskset -c 0,1` (2 cores) on a clean clone of commit 9298064 with an empty
+`taskset -c 0,1` (2 cores) on a clean clone of commit 3b0fba9 with an empty
 HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples that a row
 asks for. Every figure is from the schematic, since no layout is extracted
 yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
@@ -58,18 +58,16 @@ yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
 unchanged. Rows marked missed, and rows not measured because their bench is
 not built, stand in `signoff/pending` with their reasons.
 
-The run ended SIGNOFF OPEN after 3692 s of wall time (61.5 minutes) on
-2 cores, with 7114 s of CPU time (119 CPU-minutes), against the 105 minutes
+The run ended SIGNOFF OPEN after 4291 s of wall time (71.5 minutes) on
+2 cores, with 8451 s of CPU time (141 CPU-minutes), against the 105 minutes
 that CI can spend on a 2-core machine. No ngspice run took more than
-5.8 minutes, and no operating point needed ngspice's transient fallback. The
-same commit on 8 cores took 20 minutes and gave the same figures to the last
-digit. A second 2-core run, on a clean clone of e159429 (the same circuit and
-benches, with documents and one shared measurement helper changed), gave
-the same figures in 4309 s (71.8 minutes) and 8372 s of CPU time, with its
-longest ngspice run at 7.2 minutes, so the same work varied by a sixth in
-time between two runs on this machine. The cost of each bench, and the reserve that later steps need, are
-in `doc/budget.rst`. `make sim` prints 0.805 V, 7.9 mV of ripple and
-46.9 % efficiency at tt, 3.3 V and 10 uA.
+5.5 minutes, and no operating point needed ngspice's transient fallback.
+Two earlier 2-core runs of the same circuit, with 23 fewer runs, took 61.5
+and 71.8 minutes for the same work, so the time varies by about a sixth
+between runs on this machine. The cost of
+each bench, and the reserve that later steps need, are in `doc/budget.rst`.
+`make sim` prints 0.805 V, 7.9 mV of ripple and 46.9 % efficiency at tt,
+3.3 V and 10 uA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,6 +114,23 @@ in `doc/budget.rst`. `make sim` prints 0.805 V, 7.9 mV of ripple and
 | highest output after the load steps from 1 to 10 uA in 5 us, in divide-by-two near the top of its range | at most 0.88 | 0.90489 | V | ff_hot vdd=2.85 | 0.83368 | 0.90489 | missed on the schematic |
 | linear-branch flag over the last 50 us of a 150 us start-up at 10 uA, with 5 mV offsets that lift the linear set point above the sag threshold | at most 0.3 | 3.5207e-08 | V | ff_hot iload=1e-05 vdd=3.3 | 1.7671e-08 | 3.5207e-08 | met on the schematic |
 | average pass-device current over the same last 50 us: the divider, not the linear branch, carries the load | at most 0.5 | 0.037339 | uA | ff_hot iload=1e-05 vdd=3.3 | 0.02461 | 0.037339 | met on the schematic |
+| highest output after a 10 us input step from 0, once the output has first passed 0.76 V | at most 0.88 | 0.91063 | V | ff_hot iload=1e-06 vdd=2.7 | 0.83222 | 0.91063 | missed on the schematic |
+| highest output once back above 0.76 V after the input falls from 3.3 V to 1.2 V in 5 us, stays 30 us and returns in 5 us | at most 0.88 | 0.97176 | V | ss_cold iload=1e-05 | 0.90807 | 0.97176 | missed on the schematic |
+| output averaged over each 10 us window from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.76, at most 0.84 | 0.85322 | V | ss_cold iload=1e-06 temp=125 vdd=2.8 | 0.82207 | 0.85322 | missed on the schematic |
+| lowest and highest output from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.72, at most 0.88 | 0.87066 | V | ss_cold iload=1e-05 temp=125 vdd=2.8 | 0.80312 | 0.87066 | met on the schematic |
+
+`output_bounds` reads as met because `reg` starts from the steady state. The
+output does leave its window in other runs of this sign-off. After a start-up
+into divide-by-two it passes 0.88 V at 2.4 and 2.7 V (`startup_peak`, up to
+0.911 V), and after a restart from a brown-out to 1.2 V it reaches 0.908 to
+0.972 V at every corner (`restart_peak`). At a steady 2.8 V on slow devices
+at 125 C one 10 us average at 1 uA is 0.853 V and the output reaches
+0.871 V at 10 uA (`slow_hot_average`, `slow_hot_bounds`). In each case
+several packets land before the skip comparator decides (Design failures,
+"Several units transfer before the skip comparator decides").
+`output_average_mismatch` uses four samples at tt, where the frequency loop
+sets the output. With mismatch at ff_hot, where the skip comparator sets
+the output, a 10 us average can lie above 0.84 V.
 
 ## Using it
 
