@@ -190,6 +190,25 @@ proc figures::det {} {
     report hi_lag_mv [expr {1e3 * max($fast_rise - $hi_rise, $hi_fall - $fast_fall)}]
 }
 
+# Power-up first, then the output ramps up and down through the skip threshold
+# from 40 us; skip is high while the comparator lets the ring run
+proc figures::skip_trip {} {
+    set data [table skip_trip]
+    set times {}
+    set outputs {}
+    set skips {}
+    foreach t [column $data time] vout [column $data vout] skip [column $data skip] {
+        if {$t >= 40e-6} {
+            lappend times $t
+            lappend outputs $vout
+            lappend skips $skip
+        }
+    }
+    lassign [trip_points $times $outputs $skips 0.5] release trip
+    report skip_trip_v $trip
+    report skip_release_v $release
+}
+
 # Start-up with amplifier offsets: the last 50 us must be in normal mode
 proc figures::startup_offsets {} {
     set data [table startup_offsets]

@@ -313,6 +313,28 @@ The rows ``startup_peak``, ``restart_peak`` and ``slow_hot_average`` stay
 open in ``signoff/pending`` until a per-edge decision fits the sign-off's
 time.
 
+Skip threshold without a matching design
+----------------------------------------
+
+At ff_hot the ring's floor already supplies 10 uA (design review case 18),
+so the control rails low and the skip comparator, not the frequency loop,
+sets the output at its own threshold. That threshold was never sized for
+matching. The input pair is 4 x 2 um, the mirror and gain devices are
+0.5 x 1 um thin-oxide devices, and the tap ratio about doubles their offset
+at the output. ``skip_trip`` ramps the output through the feedback string at
+1 mV/us with the divider stopped. Nominally the comparator holds the ring at
+0.820 to 0.822 V, but over 30 mismatch samples the threshold spreads from
+0.754 to 0.908 V, with a sigma of 33 to 34 mV at every corner
+(``skip_threshold_mismatch``, ``signoff sim`` of 30 samples). A cold start
+at ff_hot, 3.6 V and 10 uA with mismatch then averages up to 0.868 V over
+10 us in sample 2 and reaches 0.891 V (``skip_set_average_mismatch`` and
+``skip_set_bounds_mismatch``). The four samples of the specification's own
+mismatch rows run at tt, where the frequency loop sets the output, so they
+read as met. The threshold at the low end of the spread lies below the
+linear set point, where a sample would leave a light load to the linear
+branch. The fix is a matched threshold or the cut-off of the ring's floor
+of case 18, and neither is built yet.
+
 Sign-off too slow for CI
 ------------------------
 

@@ -230,6 +230,32 @@ test det-lag-falling-worse {the lag is the worse of the two directions, here fal
     expr {abs($lag - 78) < 1}
 } -result 1
 
+test skip-trip-both-ways {the trip on the rising output and the release on the falling one, not swapped} -body {
+    # after a power-up that toggles skip, vout rises 0.78 to 0.86 V from 40 to
+    # 120 us and falls back; the comparator holds the ring above 0.822 V on the
+    # way up and releases it below 0.812 V
+    set rows {}
+    set skip 1
+    for {set n 0} {$n <= 200} {incr n} {
+        set vout [expr {$n <= 40 ? 0.78 : ($n <= 120 ? 0.78 + ($n - 40) * 1e-3 : 0.86 - ($n - 120) * 1e-3)}]
+        if {$n < 40} {
+            set skip [expr {$n % 10 < 5 ? 0 : 1}]
+        } else {
+            if {$n <= 120 && $vout >= 0.822} { set skip 0 }
+            if {$n > 120 && $vout <= 0.812} { set skip 1 }
+        }
+        lappend rows [list [expr {$n * 1e-6}] $vout $skip]
+    }
+    write_table skip_trip {time vout skip} $rows
+    set found [figures skip_trip]
+    list [expr {abs([dict get $found skip_trip_v] - 0.8215) < 6e-4}] [expr {abs([dict get $found skip_release_v] - 0.8125) < 6e-4}]
+} -result {1 1}
+
+test skip-trip-never {a comparator that never holds the ring fails the bench} -body {
+    write_table skip_trip {time vout skip} {{0 0.70 0} {40e-6 0.78 1} {120e-6 0.86 1} {200e-6 0.78 1}}
+    figures skip_trip
+} -returnCodes error -match glob -result {*does not switch both ways*}
+
 test osc-third-edge {the third full-swing edge among the three phases} -body {
     # run rises at 5 us; edges at 7 (ph0 up), 9 (ph1 down), 11 (ph2 up) and 13 us
     set rows {}
