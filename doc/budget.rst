@@ -6,7 +6,7 @@ sign-off must end within 105 minutes of ``time taskset -c 0,1 make test`` on a
 clean clone, and no ngspice run may take more than 10 CPU-minutes. signoff
 runs as many simulations at once as it has cores, in the order in which it
 reads the rows, so the project's own rows at the end of
-``signoff/luvran.toml`` run last. Their longest run takes 3 minutes, so the
+``signoff/luvran.toml`` run last. Their longest run takes 6 minutes, so the
 two cores end close together.
 
 Cost per bench
@@ -18,10 +18,11 @@ earlier columns are from CI runs of ec48e35 on 8 cores, as configured
 changed to ``method=gear klu``. The later columns are from this layout of
 the benches: the sign-off run of 9298064 on 8 cores (``signoff run`` of the
 working tree that became that commit), and ``.ci/run`` on clean clones of
-9298064 and of 3b0fba9 under ``taskset -c 0,1`` with an empty HOME. 3b0fba9
-adds the start-up peak at 2.4, 2.7 and 3.6 V, the brown-out and the run on
-slow devices at 125 C, and gave the same figures as 9298064 on every row
-that both have. Each run's time is taken from its folder, from the deck
+9298064, 3b0fba9 and 402c654 under ``taskset -c 0,1`` with an empty HOME.
+3b0fba9 adds the start-up peak at 2.4, 2.7 and 3.6 V, the brown-out and the
+run on slow devices at 125 C, 402c654 the skip comparator's threshold and
+two mismatch samples at ff_hot, and each gave the same figures as the run
+before it on every row that both have. Each run's time is taken from its folder, from the deck
 written to the log's last line, so on a loaded machine it is close to its
 CPU time.
 
@@ -35,7 +36,8 @@ CPU time.
      - 9298064, 8 cores
      - 9298064, 2 cores
      - 3b0fba9, 2 cores
-     - Longest run, 3b0fba9
+     - 402c654, 2 cores
+     - Longest run, 402c654
    * - reg
      - 39
      - 182
@@ -43,7 +45,8 @@ CPU time.
      - 65.6
      - 50.6
      - 54.2
-     - 3.2
+     - 53.2
+     - 3.0
    * - freq_loop
      - 3
      - 42
@@ -51,7 +54,8 @@ CPU time.
      - 14.9
      - 12.6
      - 11.5
-     - 5.5
+     - 12.5
+     - 5.8
    * - ramp
      - 3
      - 37
@@ -59,7 +63,8 @@ CPU time.
      - 13.6
      - 12.4
      - 11.3
-     - 4.0
+     - 11.9
+     - 4.2
    * - load_step
      - 9
      - 34
@@ -67,6 +72,7 @@ CPU time.
      - 16.2
      - 14.0
      - 13.4
+     - 13.3
      - 2.8
    * - startup_offsets
      - 3
@@ -75,15 +81,17 @@ CPU time.
      - 8.8
      - 8.4
      - 6.7
-     - 3.0
+     - 6.4
+     - 2.8
    * - startup
-     - 24 (6 before)
+     - 24 (6 before 3b0fba9)
      - 19
      - not recorded
      - 10.5
      - 8.8
      - 25.1
-     - 2.9
+     - 25.7
+     - 3.3
    * - held (and normal before)
      - 3 (6 before)
      - 29
@@ -91,7 +99,8 @@ CPU time.
      - 5.3
      - 4.5
      - 4.1
-     - 1.7
+     - 4.2
+     - 1.8
    * - eff
      - none (3 before)
      - 20
@@ -99,29 +108,42 @@ CPU time.
      - folded into reg
      - folded into reg
      - folded into reg
+     - folded into reg
      -
-   * - brownout (new)
+   * - brownout (from 3b0fba9)
      - 3
      -
      -
      -
      -
      - 5.6
-     - 2.2
-   * - cold_reg (new)
-     - 2
+     - 5.9
+     - 2.3
+   * - cold_reg (from 3b0fba9)
+     - 4 (2 in 3b0fba9)
      -
      -
      -
      -
      - 2.9
-     - 2.0
+     - 13.5
+     - 5.8
+   * - skip_trip (from 402c654)
+     - 93
+     -
+     -
+     -
+     -
+     -
+     - 8.8
+     - 0.1
    * - branch_powerup
      - 6
      -
      -
      - 2.3
      - 2.3
+     - 1.7
      - 1.7
      - 0.3
    * - offsets
@@ -131,6 +153,7 @@ CPU time.
      - 2.0
      - 1.9
      - 1.6
+     - 1.5
      - 0.5
    * - quiescent, det, osc_start, lin_loop
      - 50
@@ -139,15 +162,17 @@ CPU time.
      - 3.7
      - 3.5
      - 2.5
-     - 0.3
+     - 2.8
+     - 0.4
    * - Total
-     - 178
+     - 273
      - 409
      - 202
      - 142.9
      - 118.9
      - 140.5
-     - 5.5
+     - 161.4
+     - 5.8
 
 Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
 configured, 32 minutes with KLU (84 minutes on 2 cores), and for 9298064
@@ -156,7 +181,9 @@ same work on a clean clone of e159429 took 71.8 minutes on 2 cores
 (140 CPU-minutes, longest run 7.2 minutes of ``ramp`` at ff_hot), with the
 same figures, so the budget has to allow for a sixth more than the best run.
 3b0fba9, with its 23 more runs, took 71.5 minutes on 2 cores
-(141 CPU-minutes, longest run 5.5 minutes of ``freq_loop`` at ss_cold).
+(141 CPU-minutes, longest run 5.5 minutes of ``freq_loop`` at ss_cold), and
+402c654, with 95 more, 81.3 minutes (161 CPU-minutes, longest runs
+5.8 minutes of ``freq_loop`` at ss_cold and of ``cold_reg`` at ff_hot).
 
 Reserve for later steps
 -----------------------

@@ -325,15 +325,25 @@ at the output. ``skip_trip`` ramps the output through the feedback string at
 1 mV/us with the divider stopped. Nominally the comparator holds the ring at
 0.820 to 0.822 V, but over 30 mismatch samples the threshold spreads from
 0.754 to 0.908 V, with a sigma of 33 to 34 mV at every corner
-(``skip_threshold_mismatch``, ``signoff sim`` of 30 samples). A cold start
+(``skip_threshold_mismatch``, CI run of 402c654). A cold start
 at ff_hot, 3.6 V and 10 uA with mismatch then averages up to 0.868 V over
 10 us in sample 2 and reaches 0.891 V (``skip_set_average_mismatch`` and
 ``skip_set_bounds_mismatch``). The four samples of the specification's own
 mismatch rows run at tt, where the frequency loop sets the output, so they
-read as met. The threshold at the low end of the spread lies below the
-linear set point, where a sample would leave a light load to the linear
-branch. The fix is a matched threshold or the cut-off of the ring's floor
+read as met. The fix is a matched threshold or the cut-off of the ring's floor
 of case 18, and neither is built yet.
+
+Resizing one group of devices at a time in 30 samples at tt (the seeds of
+``signoff``, run outside CI) shows where the spread comes from. The
+first-stage mirror, at 16 times its area, takes the sigma from 32.4 to
+18.0 mV, the input pair at 8 times from 32.4 to 29.9 mV, and the second
+stage at 16 times from 32.4 to 29.4 mV. All three together leave 7.3 mV,
+with the highest sample at 0.839 V. The larger devices make the comparator
+much slower, though: a start-up to 2.7 V at ff_hot and 1 uA then peaks at
+1.009 V (0.911 V before), and one to 2.4 V at ss_cold and 1 uA at 0.907 V
+(0.887 V). That worsens ``startup_peak`` far beyond a tenth, so this sizing
+was left out. A matched threshold needs more current or a design that does
+not slow down with its area.
 
 Sign-off too slow for CI
 ------------------------

@@ -50,7 +50,7 @@ the gates of the switches whose source sits at vout.
 ## Results
 
 Figures from `signoff run signoff/luvran.toml`, run by `.ci/run` under
-`taskset -c 0,1` (2 cores) on a clean clone of commit 3b0fba9 with an empty
+`taskset -c 0,1` (2 cores) on a clean clone of commit 402c654 with an empty
 HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples that a row
 asks for. Every figure is from the schematic, since no layout is extracted
 yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
@@ -58,14 +58,13 @@ yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
 unchanged. Rows marked missed, and rows not measured because their bench is
 not built, stand in `signoff/pending` with their reasons.
 
-The run ended SIGNOFF OPEN after 4291 s of wall time (71.5 minutes) on
-2 cores, with 8451 s of CPU time (141 CPU-minutes), against the 105 minutes
+The run ended SIGNOFF OPEN after 4879 s of wall time (81.3 minutes) on
+2 cores, with 9691 s of CPU time (161 CPU-minutes), against the 105 minutes
 that CI can spend on a 2-core machine. No ngspice run took more than
-5.5 minutes, and no operating point needed ngspice's transient fallback.
-Two earlier 2-core runs of the same circuit, with 23 fewer runs, took 61.5
-and 71.8 minutes for the same work, so the time varies by about a sixth
-between runs on this machine. The cost of
-each bench, and the reserve that later steps need, are in `doc/budget.rst`.
+5.8 minutes, and no operating point needed ngspice's transient fallback.
+Runs of the same circuit with fewer rows have varied by about a sixth in
+time on this machine. The cost of each bench, and the reserve that later
+steps need, are in `doc/budget.rst`.
 `make sim` prints 0.805 V, 7.9 mV of ripple and 46.9 % efficiency at tt,
 3.3 V and 10 uA.
 
@@ -118,6 +117,10 @@ each bench, and the reserve that later steps need, are in `doc/budget.rst`.
 | highest output once back above 0.76 V after the input falls from 3.3 V to 1.2 V in 5 us, stays 30 us and returns in 5 us | at most 0.88 | 0.97176 | V | ss_cold iload=1e-05 | 0.90807 | 0.97176 | missed on the schematic |
 | output averaged over each 10 us window from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.76, at most 0.84 | 0.85322 | V | ss_cold iload=1e-06 temp=125 vdd=2.8 | 0.82207 | 0.85322 | missed on the schematic |
 | lowest and highest output from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.72, at most 0.88 | 0.87066 | V | ss_cold iload=1e-05 temp=125 vdd=2.8 | 0.80312 | 0.87066 | met on the schematic |
+| output at which the skip comparator holds the ring, output rising at 1 mV/us | at most 0.84 | 0.82207 | V | ss_cold | 0.82 | 0.82207 | met on the schematic |
+| output at which the skip comparator holds the ring, with mismatch | at most 0.84 | 0.90807 | V | ff_hot sample 25 | 0.75447 | 0.90807 | missed on the schematic |
+| output averaged over each 10 us window from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.76, at most 0.84 | 0.86756 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.82751 | 0.86756 | missed on the schematic |
+| lowest and highest output from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.72, at most 0.88 | 0.89133 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.81674 | 0.89133 | missed on the schematic |
 
 `output_bounds` reads as met because `reg` starts from the steady state. The
 output does leave its window in other runs of this sign-off. After a start-up
@@ -130,7 +133,9 @@ several packets land before the skip comparator decides (Design failures,
 "Several units transfer before the skip comparator decides").
 `output_average_mismatch` uses four samples at tt, where the frequency loop
 sets the output. With mismatch at ff_hot, where the skip comparator sets
-the output, a 10 us average can lie above 0.84 V.
+the output, a 10 us average lies above 0.84 V (`skip_set_average_mismatch`,
+0.868 V in sample 2), because the skip comparator's threshold spreads from
+0.754 to 0.908 V over 30 samples (`skip_threshold_mismatch`).
 
 ## Using it
 
