@@ -280,3 +280,10 @@ built yet the row says that too.
      - Case 16's decision, tried but five times slower to simulate. Not
        built.
      - ``startup_peak``, ``restart_peak``, ``slow_hot_*``
+   * - 31
+     - The skip comparator's threshold spread with a sigma of 33 mV, and at
+       ff_hot, where it sets the output, one sample averaged 0.868 V.
+     - breaks the output average with mismatch
+     - Pair, mirror and gain devices sized for matching, tail doubled to
+       keep the speed. Sigma 6.9 to 8.1 mV.
+     - ``skip_threshold_mismatch``, ``skip_set_*_mismatch``

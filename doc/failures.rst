@@ -309,41 +309,68 @@ and none is landed.
    0.872 V at this point. The clamp alone left 0.917 V. The sag boost
    carries the load step, so this was not built.
 
-The rows ``startup_peak``, ``restart_peak`` and ``slow_hot_average`` stay
-open in ``signoff/pending`` until a per-edge decision fits the sign-off's
-time.
+The rows ``startup_peak`` and ``restart_peak`` stay open in
+``signoff/pending`` until a per-edge decision fits the sign-off's time.
+``slow_hot_average`` is met since the skip comparator's tail was doubled
+(next entry), at 0.833 V.
 
 Skip threshold without a matching design
 ----------------------------------------
 
 At ff_hot the ring's floor already supplies 10 uA (design review case 18),
 so the control rails low and the skip comparator, not the frequency loop,
-sets the output at its own threshold. That threshold was never sized for
-matching. The input pair is 4 x 2 um, the mirror and gain devices are
-0.5 x 1 um thin-oxide devices, and the tap ratio about doubles their offset
-at the output. ``skip_trip`` ramps the output through the feedback string at
-1 mV/us with the divider stopped. Nominally the comparator holds the ring at
-0.820 to 0.822 V, but over 30 mismatch samples the threshold spreads from
-0.754 to 0.908 V, with a sigma of 33 to 34 mV at every corner
-(``skip_threshold_mismatch``, CI run of 402c654). A cold start
-at ff_hot, 3.6 V and 10 uA with mismatch then averages up to 0.868 V over
-10 us in sample 2 and reaches 0.891 V (``skip_set_average_mismatch`` and
+sets the output at its own threshold. That threshold was first sized for
+speed alone. The input pair was 4 x 2 um, the first-stage mirror and the
+second stage were 0.5 x 1 um thin-oxide devices, the gain device and its
+copy were two instances each that share one mismatch draw in the kit's
+model, and the tap ratio about doubles their offset at the output.
+``skip_trip`` ramps the output through the feedback string at 1 mV/us with
+the divider stopped. Nominally the comparator held the ring at 0.820 to
+0.822 V, but over 30 mismatch samples the threshold spread from 0.754 to
+0.908 V, with a sigma of 33 to 34 mV at every corner
+(``skip_threshold_mismatch``, CI run of 402c654). A cold start at ff_hot,
+3.6 V and 10 uA with mismatch then averaged up to 0.868 V over 10 us in
+sample 2 and reached 0.891 V (``skip_set_average_mismatch`` and
 ``skip_set_bounds_mismatch``). The four samples of the specification's own
 mismatch rows run at tt, where the frequency loop sets the output, so they
-read as met. The fix is a matched threshold or the cut-off of the ring's floor
-of case 18, and neither is built yet.
+read as met.
 
-Resizing one group of devices at a time in 30 samples at tt (the seeds of
-``signoff``, run outside CI) shows where the spread comes from. The
-first-stage mirror, at 16 times its area, takes the sigma from 32.4 to
-18.0 mV, the input pair at 8 times from 32.4 to 29.9 mV, and the second
-stage at 16 times from 32.4 to 29.4 mV. All three together leave 7.3 mV,
-with the highest sample at 0.839 V. The larger devices make the comparator
-much slower, though: a start-up to 2.7 V at ff_hot and 1 uA then peaks at
-1.009 V (0.911 V before), and one to 2.4 V at ss_cold and 1 uA at 0.907 V
-(0.887 V). That worsens ``startup_peak`` far beyond a tenth, so this sizing
-was left out. A matched threshold needs more current or a design that does
-not slow down with its area.
+Three sizings were tried, each with 30 mismatch samples (the seeds of
+``signoff``) and the start-ups, run outside CI.
+
+1. The pair at 8 times its area and the mirror and second stage at 16
+   times, with the same 67 nA tail. Resizing one group at a time showed
+   the first-stage mirror as the largest part of the spread (sigma from
+   32.4 to 18.0 mV alone), with the pair and the second stage about equal.
+   All three together left 7.3 mV, but the comparator became much slower:
+   a start-up to 2.7 V at ff_hot and 1 uA peaked at 1.009 V (0.911 V
+   before). Left out.
+2. The area went only where its capacitance does not slow the decision,
+   and current was added with it: the tail doubled to twelve units, the
+   pair 16 x 4 um, the mirror 2 x 8 um, the gain device and its copy single
+   1 x 1 um devices, and the second stage's PMOS loads 0.84 x 2 um. On a
+   bench of the comparator alone at 3.3 V it decided as fast as before,
+   and the threshold spread fell to a sigma of 6 to 8 mV (CI figure
+   0.8392 V at worst). In the whole circuit, though, a start-up to 2.7 V at
+   ff_hot and 1 uA peaked at 0.944 V. The second stage runs from vring,
+   which is still near 0.77 V when the units start to transfer, and the
+   long PMOS loads slow it there. Left out.
+3. The same with the PMOS loads at 0.84 x 1 um, which is what is built.
+   The start-up above peaks at 0.915 V (0.911 V before), the threshold
+   spreads from 0.799 to 0.840 V with a sigma of 6.9 to 8.1 mV, and the
+   mismatch cold start averages at most 0.834 V and peaks at 0.864 V. The
+   quiescent current rises from 1.013 to 1.152 uA, and the efficiency at
+   tt falls from 46.9 to 45.2 %. The doubled tail also makes the comparator
+   decide sooner in bursts at light load, so ``output_average`` (0.834 V,
+   was 0.854 V) and ``slow_hot_average`` (0.833 V, was 0.853 V) are now
+   met. ``line_ramp`` reads 0.896 V (was 0.889 V) and ``restart_peak``
+   1.023 V (was 0.972 V).
+
+Sample 25 stays at 0.837 to 0.840 V at every corner, so
+``skip_threshold_mismatch`` misses by 0.2 mV at ff_hot. The next step is a
+larger pair with a matching increase in tail current, or the cut-off of
+the ring's floor of case 18, so that the frequency loop sets the output at
+10 uA.
 
 Sign-off too slow for CI
 ------------------------

@@ -49,46 +49,47 @@ the gates of the switches whose source sits at vout.
 
 ## Results
 
-Figures from `signoff run signoff/luvran.toml`, run by `.ci/run` under
-`taskset -c 0,1` (2 cores) on a clean clone of commit 402c654 with an empty
-HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples that a row
-asks for. Every figure is from the schematic, since no layout is extracted
-yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
-10 uA). The table is signoff's own `spec/table.md` of that run, copied
-unchanged. Rows marked missed, and rows not measured because their bench is
-not built, stand in `signoff/pending` with their reasons.
+Figures from `signoff run signoff/luvran.toml`, run by `make test` under
+`taskset -c 2-7` (6 cores) on a clean clone of the tree of this commit with
+an empty HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples
+that a row asks for. Every figure is from the schematic, since no layout is
+extracted yet. The first row, `function_typical`, is the regulator at
+typical (3.3 V in, 10 uA). The table is signoff's own `spec/table.md` of
+that run, copied unchanged. Rows marked missed, and rows not measured
+because their bench is not built, stand in `signoff/pending` with their
+reasons.
 
-The run ended SIGNOFF OPEN after 4879 s of wall time (81.3 minutes) on
-2 cores, with 9691 s of CPU time (161 CPU-minutes), against the 105 minutes
-that CI can spend on a 2-core machine. No ngspice run took more than
-5.8 minutes, and no operating point needed ngspice's transient fallback.
-Runs of the same circuit with fewer rows have varied by about a sixth in
-time on this machine. The cost of each bench, and the reserve that later
-steps need, are in `doc/budget.rst`.
-`make sim` prints 0.805 V, 7.9 mV of ripple and 46.9 % efficiency at tt,
+That run took 36.0 minutes on 6 cores, with 187 CPU-minutes, which a loaded
+machine inflates against a 2-core run (161 CPU-minutes for the run before,
+on 2 cores). Four operating points converged only by ngspice's transient
+fallback: `reg` at 1.8 V on ss_cold and in tt sample 1, `ramp` and
+`freq_loop` on ss_cold. None needed it before the skip comparator was sized
+for matching, and they stand in `signoff/pending`. The cost of each bench,
+and the reserve that later steps need, are in `doc/budget.rst`.
+`make sim` prints 0.806 V, 7.8 mV of ripple and 45.2 % efficiency at tt,
 3.3 V and 10 uA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output averaged over each 10 us window, 3.3 V in, 10 uA load | at least 0.76, at most 0.84 | 0.80531 | V | tt iload=1e-05 vdd=3.3 | 0.80497 | 0.80531 | met on the schematic |
-| output averaged over each 10 us window, 3.3 V in, 10 uA load | at least 0.76, at most 0.84 | 0.81827 | V | ff_hot iload=1e-05 vdd=3.3 | 0.7896 | 0.81827 | met on the schematic |
-| output averaged over each 10 us window after start-up | at least 0.76, at most 0.84 | 0.85346 | V | ss_cold iload=1e-06 vdd=2.4 | 0.78499 | 0.85346 | missed on the schematic |
-| lowest and highest instantaneous output after start-up | at least 0.72, at most 0.88 | 0.86848 | V | ss_cold iload=1e-06 vdd=2.4 | 0.77529 | 0.86848 | met on the schematic |
-| output averaged over each 10 us window, with mismatch | at least 0.76, at most 0.84 | 0.7851 | V | tt iload=1e-05 vdd=1.8 sample 3 | 0.7851 | 0.81292 | met on the schematic |
-| lowest and highest instantaneous output, with mismatch | at least 0.72, at most 0.88 | 0.77497 | V | tt iload=1e-05 vdd=1.8 sample 3 | 0.77497 | 0.81831 | met on the schematic |
-| output power over input power, bias included, 3.3 V in, 10 uA load | at least 40 | 46.931 | % | tt iload=1e-05 vdd=3.3 | 46.931 | 46.931 | met on the schematic |
-| output power over input power, bias included, 3.3 V in, 10 uA load | at least 35 | 40.904 | % | ff_hot iload=1e-05 vdd=3.3 | 40.904 | 47.983 | met on the schematic |
-| input current with no load, bias included | at most 1.5 | 1.0133 | uA | tt vdd=3.3 | 1.0133 | 1.0133 | met on the schematic |
-| input current with no load at 125 C, bias included | at most 1.5 | 1.0863 | uA | tt temp=125 vdd=3.3 | 1.0863 | 1.0863 | met on the schematic (stretch) |
-| from the start of a 10 us input step from 0 to 3.3 V until the output is above 0.76 V | at most 100 | 58.745 | us | ss_cold iload=1e-06 vdd=3.3 | 24.266 | 58.745 | met on the schematic |
-| lowest and highest output while the input ramps 1.8-3.6-1.8 V at 0.04 V/us under 10 uA | at least 0.72, at most 0.88 | 0.88874 | V | tt | 0.76474 | 0.88874 | missed on the schematic |
-| lowest output after the load steps from 1 to 10 uA in 5 us | at least 0.7 | 0.76892 | V | ss_cold vdd=3.6 | 0.76892 | 0.80527 | met on the schematic |
-| highest flag voltage in normal mode, 3.3 V in, 10 uA load | at most 0.3 | 1.6836e-07 | V | ss_cold iload=1e-05 vdd=3.3 | 2.1211e-08 | 1.6836e-07 | met on the schematic |
-| linear-branch pass current averaged over each 10 us window in normal mode | at most 0.5 | 5.8841e-10 | uA | ff_hot iload=1e-05 vdd=3.3 | 1.6973e-20 | 5.8841e-10 | met on the schematic |
-| lowest output with the linear branch held off by its test pin | at least 0.74 | 0.7737 | V | ss_cold iload=1e-05 vdd=3.3 | 0.7737 | 0.80536 | met on the schematic |
+| output averaged over each 10 us window, 3.3 V in, 10 uA load | at least 0.76, at most 0.84 | 0.80562 | V | tt iload=1e-05 vdd=3.3 | 0.80495 | 0.80562 | met on the schematic |
+| output averaged over each 10 us window, 3.3 V in, 10 uA load | at least 0.76, at most 0.84 | 0.81622 | V | ff_hot iload=1e-05 vdd=3.3 | 0.78954 | 0.81622 | met on the schematic |
+| output averaged over each 10 us window after start-up | at least 0.76, at most 0.84 | 0.83336 | V | ff_hot iload=1e-06 vdd=2.4 | 0.78482 | 0.83336 | met on the schematic |
+| lowest and highest instantaneous output after start-up | at least 0.72, at most 0.88 | 0.85874 | V | ff_hot iload=1e-05 vdd=2.4 | 0.7752 | 0.85874 | met on the schematic |
+| output averaged over each 10 us window, with mismatch | at least 0.76, at most 0.84 | 0.81366 | V | tt iload=1e-05 vdd=3.6 sample 2 | 0.78767 | 0.81366 | met on the schematic |
+| lowest and highest instantaneous output, with mismatch | at least 0.72, at most 0.88 | 0.83947 | V | tt iload=1e-05 vdd=3.6 sample 3 | 0.78573 | 0.83947 | met on the schematic |
+| output power over input power, bias included, 3.3 V in, 10 uA load | at least 40 | 45.169 | % | tt iload=1e-05 vdd=3.3 | 45.169 | 45.169 | met on the schematic |
+| output power over input power, bias included, 3.3 V in, 10 uA load | at least 35 | 40.147 | % | ff_hot iload=1e-05 vdd=3.3 | 40.147 | 46.901 | met on the schematic |
+| input current with no load, bias included | at most 1.5 | 1.1522 | uA | tt vdd=3.3 | 1.1522 | 1.1522 | met on the schematic |
+| input current with no load at 125 C, bias included | at most 1.5 | 1.2557 | uA | tt temp=125 vdd=3.3 | 1.2557 | 1.2557 | met on the schematic (stretch) |
+| from the start of a 10 us input step from 0 to 3.3 V until the output is above 0.76 V | at most 100 | 59.717 | us | ss_cold iload=1e-05 vdd=3.3 | 24.982 | 59.717 | met on the schematic |
+| lowest and highest output while the input ramps 1.8-3.6-1.8 V at 0.04 V/us under 10 uA | at least 0.72, at most 0.88 | 0.8959 | V | tt | 0.76375 | 0.8959 | missed on the schematic |
+| lowest output after the load steps from 1 to 10 uA in 5 us | at least 0.7 | 0.76865 | V | ss_cold vdd=1.8 | 0.76865 | 0.80716 | met on the schematic |
+| highest flag voltage in normal mode, 3.3 V in, 10 uA load | at most 0.3 | 4.1073e-07 | V | ss_cold iload=1e-05 vdd=3.3 | 2.1238e-08 | 4.1073e-07 | met on the schematic |
+| linear-branch pass current averaged over each 10 us window in normal mode | at most 0.5 | 6.022e-10 | uA | ff_hot iload=1e-05 vdd=3.3 | 1.6599e-20 | 6.022e-10 | met on the schematic |
+| lowest output with the linear branch held off by its test pin | at least 0.74 | 0.77425 | V | ss_cold iload=1e-05 vdd=3.3 | 0.77425 | 0.80746 | met on the schematic |
 | phase margin of the linear loop with the divider stopped | at least 45 | 62.231 | deg | ff_hot iload=1e-06 vdd=3.6 | 62.231 | 84.469 | met on the schematic |
-| overshoot of the oscillator control after a small load step, linear branch held off | at most 30 | 171.62 | % | ff_hot | 2.9983 | 171.62 | missed on the schematic |
-| from enable to the third full-swing phase edge at the lowest control current | at most 20 | 6.3535 | us | ss_cold | 1.5564 | 6.3535 | met on the schematic |
+| overshoot of the oscillator control after a small load step, linear branch held off | at most 30 | 109.35 | % | ff_hot | 1.7393 | 109.35 | missed on the schematic |
+| from enable to the third full-swing phase edge at the lowest control current | at most 20 | 6.3529 | us | ss_cold | 1.5427 | 6.3529 | met on the schematic |
 | input at which the divider is enabled, rising | at most 1.78 | 1.7265 | V | ff_hot | 1.6953 | 1.7265 | met on the schematic |
 | input at which the divider is disabled, falling | at least 1.55 | 1.6188 | V | tt | 1.6188 | 1.6214 | met on the schematic |
 | input at which divide-by-three is selected, rising | at most 3.1 | 2.9869 | V | ff_hot | 2.9327 | 2.9869 | met on the schematic |
@@ -109,33 +110,31 @@ steps need, are in `doc/budget.rst`.
 | worst setup or hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | changes of the ratio latch during a steady run at a constant input | at most 0 | 0 |  | tt iload=1e-06 vdd=1.8 | 0 | 0 | met on the schematic |
-| highest output after a 10 us input step to 3.6 V with the divider stopped, once the output has first passed 0.76 V | at most 0.88 | 0.78357 | V | ff_hot iload=0 vdd=3.6 | 0.76742 | 0.78357 | met on the schematic |
-| highest output after the load steps from 1 to 10 uA in 5 us, in divide-by-two near the top of its range | at most 0.88 | 0.90489 | V | ff_hot vdd=2.85 | 0.83368 | 0.90489 | missed on the schematic |
-| linear-branch flag over the last 50 us of a 150 us start-up at 10 uA, with 5 mV offsets that lift the linear set point above the sag threshold | at most 0.3 | 3.5207e-08 | V | ff_hot iload=1e-05 vdd=3.3 | 1.7671e-08 | 3.5207e-08 | met on the schematic |
-| average pass-device current over the same last 50 us: the divider, not the linear branch, carries the load | at most 0.5 | 0.037339 | uA | ff_hot iload=1e-05 vdd=3.3 | 0.02461 | 0.037339 | met on the schematic |
-| highest output after a 10 us input step from 0, once the output has first passed 0.76 V | at most 0.88 | 0.91063 | V | ff_hot iload=1e-06 vdd=2.7 | 0.83222 | 0.91063 | missed on the schematic |
-| highest output once back above 0.76 V after the input falls from 3.3 V to 1.2 V in 5 us, stays 30 us and returns in 5 us | at most 0.88 | 0.97176 | V | ss_cold iload=1e-05 | 0.90807 | 0.97176 | missed on the schematic |
-| output averaged over each 10 us window from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.76, at most 0.84 | 0.85322 | V | ss_cold iload=1e-06 temp=125 vdd=2.8 | 0.82207 | 0.85322 | missed on the schematic |
-| lowest and highest output from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.72, at most 0.88 | 0.87066 | V | ss_cold iload=1e-05 temp=125 vdd=2.8 | 0.80312 | 0.87066 | met on the schematic |
-| output at which the skip comparator holds the ring, output rising at 1 mV/us | at most 0.84 | 0.82207 | V | ss_cold | 0.82 | 0.82207 | met on the schematic |
-| output at which the skip comparator holds the ring, with mismatch | at most 0.84 | 0.90807 | V | ff_hot sample 25 | 0.75447 | 0.90807 | missed on the schematic |
-| output averaged over each 10 us window from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.76, at most 0.84 | 0.86756 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.82751 | 0.86756 | missed on the schematic |
-| lowest and highest output from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.72, at most 0.88 | 0.89133 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.81674 | 0.89133 | missed on the schematic |
+| highest output after a 10 us input step to 3.6 V with the divider stopped, once the output has first passed 0.76 V | at most 0.88 | 0.78366 | V | ff_hot iload=0 vdd=3.6 | 0.76746 | 0.78366 | met on the schematic |
+| highest output after the load steps from 1 to 10 uA in 5 us, in divide-by-two near the top of its range | at most 0.88 | 0.89848 | V | ff_hot vdd=2.85 | 0.83678 | 0.89848 | missed on the schematic |
+| linear-branch flag over the last 50 us of a 150 us start-up at 10 uA, with 5 mV offsets that lift the linear set point above the sag threshold | at most 0.3 | 4.5365e-08 | V | ff_hot iload=1e-05 vdd=3.3 | 1.7678e-08 | 4.5365e-08 | met on the schematic |
+| average pass-device current over the same last 50 us: the divider, not the linear branch, carries the load | at most 0.5 | 0.041907 | uA | ff_hot iload=1e-05 vdd=3.3 | 0.035339 | 0.041907 | met on the schematic |
+| highest output after a 10 us input step from 0, once the output has first passed 0.76 V | at most 0.88 | 0.9146 | V | ff_hot iload=1e-06 vdd=2.7 | 0.83391 | 0.9146 | missed on the schematic |
+| highest output once back above 0.76 V after the input falls from 3.3 V to 1.2 V in 5 us, stays 30 us and returns in 5 us | at most 0.88 | 1.0229 | V | tt iload=1e-05 | 0.91153 | 1.0229 | missed on the schematic |
+| output averaged over each 10 us window from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.76, at most 0.84 | 0.83319 | V | ss_cold iload=1e-06 temp=125 vdd=2.8 | 0.82221 | 0.83319 | met on the schematic |
+| lowest and highest output from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.72, at most 0.88 | 0.84827 | V | ss_cold iload=1e-05 temp=125 vdd=2.8 | 0.80437 | 0.84827 | met on the schematic |
+| output at which the skip comparator holds the ring, output rising at 1 mV/us | at most 0.84 | 0.81975 | V | ss_cold | 0.81861 | 0.81975 | met on the schematic |
+| output at which the skip comparator holds the ring, with mismatch | at most 0.84 | 0.84018 | V | ff_hot sample 25 | 0.79889 | 0.84018 | missed on the schematic |
+| output averaged over each 10 us window from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.76, at most 0.84 | 0.83369 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.81573 | 0.83369 | met on the schematic |
+| lowest and highest output from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.72, at most 0.88 | 0.8641 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.80667 | 0.8641 | met on the schematic |
 
 `output_bounds` reads as met because `reg` starts from the steady state. The
 output does leave its window in other runs of this sign-off. After a start-up
 into divide-by-two it passes 0.88 V at 2.4 and 2.7 V (`startup_peak`, up to
-0.911 V), and after a restart from a brown-out to 1.2 V it reaches 0.908 to
-0.972 V at every corner (`restart_peak`). At a steady 2.8 V on slow devices
-at 125 C one 10 us average at 1 uA is 0.853 V and the output reaches
-0.871 V at 10 uA (`slow_hot_average`, `slow_hot_bounds`). In each case
-several packets land before the skip comparator decides (Design failures,
-"Several units transfer before the skip comparator decides").
-`output_average_mismatch` uses four samples at tt, where the frequency loop
-sets the output. With mismatch at ff_hot, where the skip comparator sets
-the output, a 10 us average lies above 0.84 V (`skip_set_average_mismatch`,
-0.868 V in sample 2), because the skip comparator's threshold spreads from
-0.754 to 0.908 V over 30 samples (`skip_threshold_mismatch`).
+0.915 V), and after a restart from a brown-out to 1.2 V it reaches 0.912 to
+1.023 V at every corner (`restart_peak`). In both cases several packets land
+before the skip comparator decides (Design failures, "Several units
+transfer before the skip comparator decides"). `output_average_mismatch`
+uses four samples at tt, where the frequency loop sets the output. At
+ff_hot the skip comparator sets it, and with mismatch there the 10 us
+averages stay below 0.834 V (`skip_set_average_mismatch`). The skip
+comparator's threshold spreads from 0.799 to 0.840 V over 30 samples
+(`skip_threshold_mismatch`), and only one sample passes 0.84 V, by 0.2 mV.
 
 ## Using it
 
