@@ -18,11 +18,13 @@ earlier columns are from CI runs of ec48e35 on 8 cores, as configured
 changed to ``method=gear klu``. The later columns are from this layout of
 the benches: the sign-off run of 9298064 on 8 cores (``signoff run`` of the
 working tree that became that commit), and ``.ci/run`` on clean clones of
-9298064, 3b0fba9 and 402c654 under ``taskset -c 0,1`` with an empty HOME.
+9298064, 3b0fba9, 402c654 and 1fdc6b3 under ``taskset -c 0,1`` with an empty
+HOME.
 3b0fba9 adds the start-up peak at 2.4, 2.7 and 3.6 V, the brown-out and the
 run on slow devices at 125 C, 402c654 the skip comparator's threshold and
 two mismatch samples at ff_hot, and each gave the same figures as the run
-before it on every row that both have. Each run's time is taken from its folder, from the deck
+before it on every row that both have. 1fdc6b3 resizes the skip comparator
+and adds no run. Each run's time is taken from its folder, from the deck
 written to the log's last line, so on a loaded machine it is close to its
 CPU time.
 
@@ -37,7 +39,8 @@ CPU time.
      - 9298064, 2 cores
      - 3b0fba9, 2 cores
      - 402c654, 2 cores
-     - Longest run, 402c654
+     - 1fdc6b3, 2 cores
+     - Longest run, 1fdc6b3
    * - reg
      - 39
      - 182
@@ -46,7 +49,8 @@ CPU time.
      - 50.6
      - 54.2
      - 53.2
-     - 3.0
+     - 55.2
+     - 3.1
    * - freq_loop
      - 3
      - 42
@@ -55,7 +59,8 @@ CPU time.
      - 12.6
      - 11.5
      - 12.5
-     - 5.8
+     - 11.4
+     - 5.6
    * - ramp
      - 3
      - 37
@@ -64,7 +69,8 @@ CPU time.
      - 12.4
      - 11.3
      - 11.9
-     - 4.2
+     - 11.6
+     - 4.1
    * - load_step
      - 9
      - 34
@@ -73,7 +79,8 @@ CPU time.
      - 14.0
      - 13.4
      - 13.3
-     - 2.8
+     - 12.2
+     - 2.6
    * - startup_offsets
      - 3
      - 30
@@ -82,7 +89,8 @@ CPU time.
      - 8.4
      - 6.7
      - 6.4
-     - 2.8
+     - 6.4
+     - 3.0
    * - startup
      - 24 (6 before 3b0fba9)
      - 19
@@ -91,7 +99,8 @@ CPU time.
      - 8.8
      - 25.1
      - 25.7
-     - 3.3
+     - 26.0
+     - 3.2
    * - held (and normal before)
      - 3 (6 before)
      - 29
@@ -100,11 +109,13 @@ CPU time.
      - 4.5
      - 4.1
      - 4.2
-     - 1.8
+     - 3.8
+     - 1.5
    * - eff
      - none (3 before)
      - 20
      - not recorded
+     - folded into reg
      - folded into reg
      - folded into reg
      - folded into reg
@@ -118,6 +129,7 @@ CPU time.
      -
      - 5.6
      - 5.9
+     - 5.7
      - 2.3
    * - cold_reg (from 3b0fba9)
      - 4 (2 in 3b0fba9)
@@ -127,7 +139,8 @@ CPU time.
      -
      - 2.9
      - 13.5
-     - 5.8
+     - 13.5
+     - 5.5
    * - skip_trip (from 402c654)
      - 93
      -
@@ -136,6 +149,7 @@ CPU time.
      -
      -
      - 8.8
+     - 9.1
      - 0.1
    * - branch_powerup
      - 6
@@ -145,6 +159,7 @@ CPU time.
      - 2.3
      - 1.7
      - 1.7
+     - 1.6
      - 0.3
    * - offsets
      - 33
@@ -153,6 +168,7 @@ CPU time.
      - 2.0
      - 1.9
      - 1.6
+     - 1.5
      - 1.5
      - 0.5
    * - quiescent, det, osc_start, lin_loop
@@ -163,6 +179,7 @@ CPU time.
      - 3.5
      - 2.5
      - 2.8
+     - 2.6
      - 0.4
    * - Total
      - 273
@@ -172,7 +189,8 @@ CPU time.
      - 118.9
      - 140.5
      - 161.4
-     - 5.8
+     - 160.6
+     - 5.6
 
 Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
 configured, 32 minutes with KLU (84 minutes on 2 cores), and for 9298064
@@ -183,7 +201,9 @@ same figures, so the budget has to allow for a sixth more than the best run.
 3b0fba9, with its 23 more runs, took 71.5 minutes on 2 cores
 (141 CPU-minutes, longest run 5.5 minutes of ``freq_loop`` at ss_cold), and
 402c654, with 95 more, 81.3 minutes (161 CPU-minutes, longest runs
-5.8 minutes of ``freq_loop`` at ss_cold and of ``cold_reg`` at ff_hot).
+5.8 minutes of ``freq_loop`` at ss_cold and of ``cold_reg`` at ff_hot). 1fdc6b3,
+with the skip comparator resized, took 80.8 minutes (160 CPU-minutes,
+longest run 5.6 minutes of ``freq_loop`` at ss_cold).
 
 Reserve for later steps
 -----------------------

@@ -350,13 +350,13 @@ Three sizings were tried, each with 30 mismatch samples (the seeds of
    pair 16 x 4 um, the mirror 2 x 8 um, the gain device and its copy single
    1 x 1 um devices, and the second stage's PMOS loads 0.84 x 2 um. On a
    bench of the comparator alone at 3.3 V it decided as fast as before,
-   and the threshold spread fell to a sigma of 6 to 8 mV (CI figure
-   0.8392 V at worst). In the whole circuit, though, a start-up to 2.7 V at
+   and the threshold spread fell to a sigma of 6 to 8 mV (0.8392 V at
+   worst in a sign-off run of that tree on 6 cores). In the whole circuit, though, a start-up to 2.7 V at
    ff_hot and 1 uA peaked at 0.944 V. The second stage runs from vring,
    which is still near 0.77 V when the units start to transfer, and the
    long PMOS loads slow it there. Left out.
 3. The same with the PMOS loads at 0.84 x 1 um, which is what is built.
-   The start-up above peaks at 0.915 V (0.911 V before), the threshold
+   In the CI run of 1fdc6b3 the start-up above peaks at 0.915 V (0.911 V before), the threshold
    spreads from 0.799 to 0.840 V with a sigma of 6.9 to 8.1 mV, and the
    mismatch cold start averages at most 0.834 V and peaks at 0.864 V. The
    quiescent current rises from 1.013 to 1.152 uA, and the efficiency at

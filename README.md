@@ -49,23 +49,24 @@ the gates of the switches whose source sits at vout.
 
 ## Results
 
-Figures from `signoff run signoff/luvran.toml`, run by `make test` under
-`taskset -c 2-7` (6 cores) on a clean clone of the tree of this commit with
-an empty HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples
-that a row asks for. Every figure is from the schematic, since no layout is
-extracted yet. The first row, `function_typical`, is the regulator at
-typical (3.3 V in, 10 uA). The table is signoff's own `spec/table.md` of
-that run, copied unchanged. Rows marked missed, and rows not measured
-because their bench is not built, stand in `signoff/pending` with their
-reasons.
+Figures from `signoff run signoff/luvran.toml`, run by `.ci/run` under
+`taskset -c 0,1` (2 cores) on a clean clone of commit 1fdc6b3 with an empty
+HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples that a row
+asks for. Every figure is from the schematic, since no layout is extracted
+yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
+10 uA). The table is signoff's own `spec/table.md` of that run, copied
+unchanged. Rows marked missed, and rows not measured because their bench is
+not built, stand in `signoff/pending` with their reasons.
 
-That run took 36.0 minutes on 6 cores, with 187 CPU-minutes, which a loaded
-machine inflates against a 2-core run (161 CPU-minutes for the run before,
-on 2 cores). Four operating points converged only by ngspice's transient
+The run ended SIGNOFF OPEN after 4845 s of wall time (80.8 minutes) on
+2 cores, with 9622 s of CPU time (160 CPU-minutes), against the 105 minutes
+that CI can spend on a 2-core machine. No ngspice run took more than
+5.6 minutes. Four operating points converged only by ngspice's transient
 fallback: `reg` at 1.8 V on ss_cold and in tt sample 1, `ramp` and
-`freq_loop` on ss_cold. None needed it before the skip comparator was sized
-for matching, and they stand in `signoff/pending`. The cost of each bench,
-and the reserve that later steps need, are in `doc/budget.rst`.
+`freq_loop` on ss_cold. They stand in `signoff/pending`. Runs of the same
+circuit with fewer rows have varied by about a sixth in time on this
+machine. The cost of each bench, and the reserve that later steps need, are
+in `doc/budget.rst`.
 `make sim` prints 0.806 V, 7.8 mV of ripple and 45.2 % efficiency at tt,
 3.3 V and 10 uA.
 
