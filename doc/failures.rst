@@ -311,8 +311,8 @@ and none is landed.
 
 The rows ``startup_peak`` and ``restart_peak`` stay open in
 ``signoff/pending`` until a per-edge decision fits the sign-off's time.
-``slow_hot_average`` is met since the skip comparator's tail was doubled
-(next entry), at 0.833 V.
+``slow_hot_average`` reads as met (0.833 V) since the skip comparator was
+resized (next entry).
 
 Skip threshold without a matching design
 ----------------------------------------
@@ -336,35 +336,35 @@ mismatch rows run at tt, where the frequency loop sets the output, so they
 read as met.
 
 Three sizings were tried, each with 30 mismatch samples (the seeds of
-``signoff``) and the start-ups, run outside CI.
+``signoff``) and the start-ups. The first two were run outside CI.
 
-1. The pair at 8 times its area and the mirror and second stage at 16
-   times, with the same 67 nA tail. Resizing one group at a time showed
-   the first-stage mirror as the largest part of the spread (sigma from
-   32.4 to 18.0 mV alone), with the pair and the second stage about equal.
-   All three together left 7.3 mV, but the comparator became much slower:
-   a start-up to 2.7 V at ff_hot and 1 uA peaked at 1.009 V (0.911 V
-   before). Left out.
-2. The area went only where its capacitance does not slow the decision,
-   and current was added with it: the tail doubled to twelve units, the
-   pair 16 x 4 um, the mirror 2 x 8 um, the gain device and its copy single
+1. The pair at 8 times its area and the mirror and second stage at 16 times,
+   with the same 67 nA tail. Resizing one group at a time showed the
+   first-stage mirror as the largest part of the spread (sigma from 32.4 to
+   18.0 mV alone), with the pair and the second stage about equal. All three
+   together left 7.3 mV, but the comparator became much slower: a start-up
+   to 2.7 V at ff_hot and 1 uA peaked at 1.009 V (0.911 V before). Left out.
+2. The area went only where its capacitance does not slow the decision, and
+   current was added with it: the tail doubled to twelve units, the pair
+   16 x 4 um, the mirror 2 x 8 um, the gain device and its copy single
    1 x 1 um devices, and the second stage's PMOS loads 0.84 x 2 um. On a
-   bench of the comparator alone at 3.3 V it decided as fast as before,
-   and the threshold spread fell to a sigma of 6 to 8 mV (0.8392 V at
-   worst in a sign-off run of that tree on 6 cores). In the whole circuit, though, a start-up to 2.7 V at
-   ff_hot and 1 uA peaked at 0.944 V. The second stage runs from vring,
-   which is still near 0.77 V when the units start to transfer, and the
-   long PMOS loads slow it there. Left out.
-3. The same with the PMOS loads at 0.84 x 1 um, which is what is built.
-   In the CI run of 1fdc6b3 the start-up above peaks at 0.915 V (0.911 V before), the threshold
-   spreads from 0.799 to 0.840 V with a sigma of 6.9 to 8.1 mV, and the
-   mismatch cold start averages at most 0.834 V and peaks at 0.864 V. The
-   quiescent current rises from 1.013 to 1.152 uA, and the efficiency at
-   tt falls from 46.9 to 45.2 %. The doubled tail also makes the comparator
-   decide sooner in bursts at light load, so ``output_average`` (0.834 V,
-   was 0.854 V) and ``slow_hot_average`` (0.833 V, was 0.853 V) are now
-   met. ``line_ramp`` reads 0.896 V (was 0.889 V) and ``restart_peak``
-   1.023 V (was 0.972 V).
+   bench of the comparator alone at 3.3 V it decided as fast as before, and
+   the threshold spread fell to a sigma of 6 to 8 mV (0.8392 V at worst in a
+   sign-off run of that tree on 6 cores). In the whole circuit, though, a
+   start-up to 2.7 V at ff_hot and 1 uA peaked at 0.944 V. The second stage
+   runs from vring, which is still near 0.77 V when the units start to
+   transfer, and the long PMOS loads slow it there. Left out.
+3. The same with the PMOS loads at 0.84 x 1 um, which is what is built. In
+   the CI run of 1fdc6b3 the start-up above peaks at 0.915 V (0.911 V
+   before), the threshold spreads from 0.799 to 0.840 V with a sigma of 6.9
+   to 8.1 mV, and the mismatch cold start averages at most 0.834 V and peaks
+   at 0.864 V. The quiescent current rises from 1.013 to 1.152 uA, and the
+   efficiency at tt falls from 46.9 to 45.2 %. ``output_average`` (0.834 V,
+   was 0.854 V) and ``slow_hot_average`` (0.833 V, was 0.853 V) now read as
+   met. Both follow how many packets pass in a light-load burst, which also
+   moves with numerical detail (Light-load bursts that follow numerical
+   detail), so this is not taken as a repair of their cause. ``line_ramp``
+   reads 0.896 V (was 0.889 V) and ``restart_peak`` 1.023 V (was 0.972 V).
 
 Sample 25 stays at 0.837 to 0.840 V at every corner, so
 ``skip_threshold_mismatch`` misses by 0.2 mV at ff_hot. The next step is a
