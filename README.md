@@ -125,17 +125,20 @@ in `doc/budget.rst`.
 | lowest and highest output from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.72, at most 0.88 | 0.8641 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.80667 | 0.8641 | met on the schematic |
 
 `output_bounds` reads as met because `reg` starts from the steady state. The
-output does leave its window in other runs of this sign-off. After a start-up
-into divide-by-two it passes 0.88 V at 2.4 and 2.7 V (`startup_peak`, up to
-0.915 V), and after a restart from a brown-out to 1.2 V it reaches 0.912 to
-1.023 V at every corner (`restart_peak`). In both cases several packets land
-before the skip comparator decides (Design failures, "Several units
-transfer before the skip comparator decides"). `output_average_mismatch`
-uses four samples at tt, where the frequency loop sets the output. At
-ff_hot the skip comparator sets it, and with mismatch there the 10 us
-averages stay below 0.834 V (`skip_set_average_mismatch`). The skip
-comparator's threshold spreads from 0.799 to 0.840 V over 30 samples
-(`skip_threshold_mismatch`), and only one sample passes 0.84 V, by 0.2 mV.
+output does leave its window in other runs of this sign-off. After a
+start-up it passes 0.88 V at 2.4 and 2.7 V (`startup_peak`, up to 0.915 V),
+and at ff_hot a start into divide-by-three can pass it too. After a restart
+from a brown-out to 1.2 V it reaches 0.912 to 1.023 V at every corner
+(`restart_peak`). In both cases several packets land before the skip
+comparator decides (Design failures, "Several units transfer before the skip
+comparator decides"). `output_average_mismatch` uses four samples at tt,
+where the frequency loop sets the output. At ff_hot the skip comparator sets
+it, and with mismatch there the 10 us averages stay below 0.834 V
+(`skip_set_average_mismatch`). The skip comparator's threshold spreads from
+0.799 to 0.840 V over 30 samples (`skip_threshold_mismatch`), and only one
+sample passes 0.84 V, by 0.2 mV. `output_average` reads as met, but at
+ff_hot and 1 uA in divide-by-three near the bottom of its range, a 10 us
+average can pass 0.84 V.
 
 ## Using it
 
