@@ -87,6 +87,18 @@ proc figures::startup {} {
     report vout_high [peak_after_rise $t [column $data vout] 0.76]
 }
 
+# The same step from the operating point at zero input
+proc figures::startup_dc {} {
+    set data [table startup_dc]
+    report vout_high [peak_after_rise [column $data time] [column $data vout] 0.76]
+}
+
+# The input has settled at 2.86 V by 30 us; the measured part begins at 50 us
+proc figures::low_range {} {
+    set data [table low_range]
+    report_output [column $data time] [column $data vout] 50e-6
+}
+
 # Cold start at 0 us; the measured part begins at 100 us
 proc figures::cold_reg {} {
     set data [table cold_reg]
