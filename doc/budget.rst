@@ -18,13 +18,15 @@ earlier columns are from CI runs of ec48e35 on 8 cores, as configured
 changed to ``method=gear klu``. The later columns are from this layout of
 the benches: the sign-off run of 9298064 on 8 cores (``signoff run`` of the
 working tree that became that commit), and ``.ci/run`` on clean clones of
-9298064, 3b0fba9, 402c654 and 1fdc6b3 under ``taskset -c 0,1`` with an empty
-HOME.
+9298064, 3b0fba9, 402c654, 1fdc6b3 and 7c567dc under ``taskset -c 0,1`` with
+an empty HOME.
 3b0fba9 adds the start-up peak at 2.4, 2.7 and 3.6 V, the brown-out and the
 run on slow devices at 125 C, 402c654 the skip comparator's threshold and
 two mismatch samples at ff_hot, and each gave the same figures as the run
 before it on every row that both have. 1fdc6b3 resizes the skip comparator
-and adds no run. Each run's time is taken from its folder, from the deck
+and adds no run. 7c567dc adds ``startup_dc`` and ``low_range``. During the first
+hour of its CI run another sign-off ran on the other six cores, and the
+benches that ran then took 20 to 40 % longer than in the run of 1fdc6b3. Each run's time is taken from its folder, from the deck
 written to the log's last line, so on a loaded machine it is close to its
 CPU time.
 
@@ -40,7 +42,8 @@ CPU time.
      - 3b0fba9, 2 cores
      - 402c654, 2 cores
      - 1fdc6b3, 2 cores
-     - Longest run, 1fdc6b3
+     - 7c567dc, 2 cores
+     - Longest run, 7c567dc
    * - reg
      - 39
      - 182
@@ -50,7 +53,8 @@ CPU time.
      - 54.2
      - 53.2
      - 55.2
-     - 3.1
+     - 66.9
+     - 3.6
    * - freq_loop
      - 3
      - 42
@@ -60,7 +64,8 @@ CPU time.
      - 11.5
      - 12.5
      - 11.4
-     - 5.6
+     - 14.5
+     - 7.2
    * - ramp
      - 3
      - 37
@@ -70,7 +75,8 @@ CPU time.
      - 11.3
      - 11.9
      - 11.6
-     - 4.1
+     - 16.6
+     - 5.7
    * - load_step
      - 9
      - 34
@@ -80,7 +86,8 @@ CPU time.
      - 13.4
      - 13.3
      - 12.2
-     - 2.6
+     - 16.0
+     - 3.2
    * - startup_offsets
      - 3
      - 30
@@ -90,7 +97,8 @@ CPU time.
      - 6.7
      - 6.4
      - 6.4
-     - 3.0
+     - 7.8
+     - 3.7
    * - startup
      - 24 (6 before 3b0fba9)
      - 19
@@ -100,7 +108,8 @@ CPU time.
      - 25.1
      - 25.7
      - 26.0
-     - 3.2
+     - 31.6
+     - 5.0
    * - held (and normal before)
      - 3 (6 before)
      - 29
@@ -110,11 +119,13 @@ CPU time.
      - 4.1
      - 4.2
      - 3.8
-     - 1.5
+     - 4.9
+     - 1.8
    * - eff
      - none (3 before)
      - 20
      - not recorded
+     - folded into reg
      - folded into reg
      - folded into reg
      - folded into reg
@@ -130,6 +141,7 @@ CPU time.
      - 5.6
      - 5.9
      - 5.7
+     - 6.0
      - 2.3
    * - cold_reg (from 3b0fba9)
      - 4 (2 in 3b0fba9)
@@ -140,7 +152,8 @@ CPU time.
      - 2.9
      - 13.5
      - 13.5
-     - 5.5
+     - 13.9
+     - 5.9
    * - skip_trip (from 402c654)
      - 93
      -
@@ -150,7 +163,30 @@ CPU time.
      -
      - 8.8
      - 9.1
+     - 10.8
      - 0.1
+   * - startup_dc (from 7c567dc)
+     - 24
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 20.5
+     - 2.2
+   * - low_range (from 7c567dc)
+     - 6
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - 16.9
+     - 5.2
    * - branch_powerup
      - 6
      -
@@ -160,7 +196,8 @@ CPU time.
      - 1.7
      - 1.7
      - 1.6
-     - 0.3
+     - 2.4
+     - 0.5
    * - offsets
      - 33
      - 35
@@ -170,7 +207,8 @@ CPU time.
      - 1.6
      - 1.5
      - 1.5
-     - 0.5
+     - 1.9
+     - 0.6
    * - quiescent, det, osc_start, lin_loop
      - 50
      - 5
@@ -180,9 +218,10 @@ CPU time.
      - 2.5
      - 2.8
      - 2.6
-     - 0.4
+     - 4.4
+     - 0.9
    * - Total
-     - 273
+     - 303
      - 409
      - 202
      - 142.9
@@ -190,7 +229,8 @@ CPU time.
      - 140.5
      - 161.4
      - 160.6
-     - 5.6
+     - 235.1
+     - 7.2
 
 Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
 configured, 32 minutes with KLU (84 minutes on 2 cores), and for 9298064
@@ -203,7 +243,13 @@ same figures, so the budget has to allow for a sixth more than the best run.
 402c654, with 95 more, 81.3 minutes (161 CPU-minutes, longest runs
 5.8 minutes of ``freq_loop`` at ss_cold and of ``cold_reg`` at ff_hot). 1fdc6b3,
 with the skip comparator resized, took 80.8 minutes (160 CPU-minutes,
-longest run 5.6 minutes of ``freq_loop`` at ss_cold).
+longest run 5.6 minutes of ``freq_loop`` at ss_cold). 7c567dc took 118.3 minutes
+(235 CPU-minutes, longest run 7.2 minutes of ``freq_loop`` at ss_cold),
+over the 105 minutes. Its two new benches alone took 37.4 CPU-minutes on
+an otherwise idle machine, so even the benches before them at their
+earlier cost would have taken about 100 minutes. ``startup_dc`` and
+``low_range`` are therefore out of ``signoff/luvran.toml`` again until
+their cost or the cost of the other benches is cut.
 
 Reserve for later steps
 -----------------------

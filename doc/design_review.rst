@@ -287,3 +287,10 @@ built yet the row says that too.
      - Pair, mirror and gain devices sized for matching, tail doubled to
        keep the speed. Sigma 6.9 to 8.1 mV.
      - ``skip_threshold_mismatch``, ``skip_set_*_mismatch``
+   * - 32
+     - From the operating point at zero input a start-up peaked at 0.924 V,
+       because the resized skip pair's gate makes its tap lag a fast rise.
+     - breaks the output window after start-up
+     - A lead on the skip tap with 50 fF on hold met it outside CI.
+       Not built yet.
+     - ``startup_peak_dc``, ``low_range_average``

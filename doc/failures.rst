@@ -372,6 +372,91 @@ larger pair with a matching increase in tail current, or the cut-off of
 the ring's floor of case 18, so that the frequency loop sets the output at
 10 uA.
 
+Skip tap that lags after the comparator's resizing
+--------------------------------------------------
+
+Once the skip comparator was sized for matching, two cases left the output
+window that ``signoff`` did not run. A 10 us start from the DC operating
+point at zero input, rather than from uic, peaks at 0.924 V at ff_hot, 2.7 V
+and 1 uA, and at 0.887 V in divide-by-three at 3.6 V
+(``startup_peak_dc``). With the input lowered from 3.3 to 2.86 V, just above
+the falling ratio threshold, one 10 us window at ff_hot and 1 uA averages
+0.854 V (``low_range_average``). Both figures are from ``signoff sim`` of
+the two benches on 3ccad00, at every corner.
+
+In the start-up at 2.7 V the linear branch holds the output near 0.73 V, the
+sag comparator forces the top rate, and once the units transfer the output
+rises at about 0.2 V/us. The output passes 0.82 V at 21.87 us, but the tap
+crosses vref only at 21.96 us, with the output at 0.839 V, and the hold
+follows 0.35 us later at 0.905 V. The speed-up capacitors of the skip tap
+were sized in the divider's ratio with the old input pair on the tap. The
+resized pair has eight times that gate area, so during the rise the tap
+stands at about 0.47 of the output instead of 0.49, and it trips about
+20 mV late at the output.
+
+Five changes were tried, each outside CI on the schematic. None is built.
+
+1. Cskip_top from 16 x 16 to 20 x 20 um, so the tap leads a fast rise a
+   little. ``startup_peak_dc`` at ff_hot still reads 0.891 V at 2.7 V and
+   10 uA, and ``frequency_loop_overshoot`` at ff_hot reads 124.8 %
+   (109.4 % before).
+2. Cskip_top 24 x 24 um. At ff_hot, 2.7 V and 1 uA the tap now crosses vref
+   with the output at 0.71 V, the hold comes at 0.79 V, and the start-up
+   peaks at 0.858 V. In a
+   sign-off run of that tree on 8 cores, ``load_step_high``,
+   ``restart_peak`` and ``skip_threshold_mismatch`` were met and
+   ``line_ramp`` read 0.880 V, but ``output_average`` (0.851 V at tt,
+   2.4 V, 1 uA), ``slow_hot_average`` (0.849 V) and ``slow_hot_bounds``
+   (0.898 V), all met before, failed, and ``frequency_loop_overshoot`` rose
+   to 128.5 %.
+3. Cskip_top 24 x 24 um and Cskip_bot 12 x 12 um, so a fast rise reaches the
+   tap at 0.72 of its size. In a sign-off run on 8 cores ``startup_peak``
+   fell to 0.901 V and ``restart_peak`` and ``skip_threshold_mismatch`` were
+   met, but ``frequency_loop_overshoot`` at ss_cold rose from 1.7 to
+   42.6 %, ``slow_hot_average`` (0.859 V) and ``slow_hot_bounds`` (0.898 V)
+   failed, and ``line_ramp`` rose to 0.898 V.
+4. The third change with 50 fF of MIM on hold and hold_n (next entry). In a
+   sign-off run stopped before ``cold_reg``, ``skip_trip`` and
+   ``low_range`` had finished, ``startup_peak_dc`` was met at every point (0.870 V at
+   worst) and ``line_ramp`` read 0.885 V, but ``frequency_loop_overshoot``
+   at ss_cold read 48.8 %, ``output_average`` 0.855 V at ss_cold, 2.4 V and
+   1 uA, and ``load_step_high`` 0.908 V (0.8985 V before).
+
+5. The second change with 50 fF of MIM on hold and hold_n. A sign-off run of
+   that tree on 6 cores met ``startup_peak_dc`` (0.866 V at worst),
+   ``restart_peak`` (0.835 V) and ``skip_threshold_mismatch`` (0.836 V), and
+   every row met before stayed met. ``startup_peak`` fell to 0.899 V,
+   ``line_ramp`` to 0.881 V, ``load_step_high`` to 0.890 V and
+   ``frequency_loop_overshoot`` to 95.0 %. ``low_range_average`` read
+   0.8402 V at ff_hot and 10 uA. The efficiency was 45.7 % at tt and 40.3 %
+   at ff_hot, and the quiescent current 1.153 uA. This change has no CI run
+   on 2 cores yet, so it is not built.
+
+A lead on the tap moves the skip decision earlier on every fast rise, so it
+also moves the light-load bursts and the drift of the control while the
+skip comparator regulates. In the first four changes a row that was met
+before fails, or a listed miss grows by more than a tenth. The rows
+``startup_peak_dc`` and ``low_range_average`` stand in ``signoff/pending``
+with their figures on the built circuit.
+
+Ring latches that flip when hold rises
+--------------------------------------
+
+With the second change above, ``reg`` at tt, 2.4 V and 1 uA showed a
+release of the ring that let three packets through. The hold edge itself
+fits in one 20 ns time step, because the skip comparator's Schmitt stage
+and the hold gate switch within it, and in that step ph0 fell and ph2 rose,
+although the input of ph2's stage had not changed. The same
+run with ``chgtol=1e-16``, and the same run with 50 fF of MIM on hold and on
+hold_n, let one packet through at every release and peaked at 0.833 V
+against 0.861 V. So some of the extra packets in light-load bursts are
+false flips of the ring's latches at the default charge tolerance, as in
+the ratio latch before (Ratio latch that flipped by itself). The
+capacitance is not built. At 0.2 pF on each node it slowed the hold at
+start-up, where the ring rail is near 0.78 V, and a start-up to 2.7 V at
+ff_hot and 1 uA peaked at 0.948 V against 0.924 V. 50 fF was tried only
+with a lead on the skip tap, in the fourth and fifth changes above.
+
 Sign-off too slow for CI
 ------------------------
 
@@ -394,6 +479,14 @@ period. ``ramp`` starts from the steady state at 1.8 V. ``load_step`` and
 step, three of the control's time constants at ss_cold. ``startup_offsets``
 runs 150 us. The cost of each bench before and after is in
 ``doc/budget.rst``.
+
+The rows ``startup_peak_dc`` and ``low_range_average`` came back over the
+budget. The CI run of 7c567dc, which added them, took 118.3 minutes on
+2 cores. Another sign-off ran on the other six cores during its first hour
+and slowed the benches that ran then by 20 to 40 %, but the two new benches
+alone took 37.4 CPU-minutes on an idle machine, which leaves about
+100 minutes even at the earlier cost of the rest. They are out of
+``signoff/luvran.toml`` until their runs, or others, are made cheaper.
 
 Figures that moved with the default tolerance and the repairs
 -------------------------------------------------------------

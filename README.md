@@ -50,7 +50,7 @@ the gates of the switches whose source sits at vout.
 ## Results
 
 Figures from `signoff run signoff/luvran.toml`, run by `.ci/run` under
-`taskset -c 0,1` (2 cores) on a clean clone of commit 1fdc6b3 with an empty
+`taskset -c 0,1` (2 cores) on a clean clone of commit 7c567dc with an empty
 HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples that a row
 asks for. Every figure is from the schematic, since no layout is extracted
 yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
@@ -58,15 +58,20 @@ yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
 unchanged. Rows marked missed, and rows not measured because their bench is
 not built, stand in `signoff/pending` with their reasons.
 
-The run ended SIGNOFF OPEN after 4845 s of wall time (80.8 minutes) on
-2 cores, with 9622 s of CPU time (160 CPU-minutes), against the 105 minutes
-that CI can spend on a 2-core machine. No ngspice run took more than
-5.6 minutes. Four operating points converged only by ngspice's transient
-fallback: `reg` at 1.8 V on ss_cold and in tt sample 1, `ramp` and
-`freq_loop` on ss_cold. They stand in `signoff/pending`. Runs of the same
-circuit with fewer rows have varied by about a sixth in time on this
-machine. The cost of each bench, and the reserve that later steps need, are
-in `doc/budget.rst`.
+The run ended SIGNOFF OPEN after 7100 s of wall time (118.3 minutes) on
+2 cores, with 14050 s of CPU time (234 CPU-minutes), over the 105 minutes
+that CI can spend on a 2-core machine. Another sign-off ran on the other
+six cores during its first hour. The two rows that 7c567dc added,
+`startup_peak_dc` (highest output after a start from the operating point
+at zero input) and `low_range_average` (the light-load average just above
+the falling ratio threshold), cost 37 CPU-minutes, so they are out of the
+sign-off again until their cost is cut. The table still shows their
+figures from that run, and `signoff/pending` lists them. The tree after
+7c567dc runs the same benches as the CI run of 1fdc6b3, which took
+80.8 minutes, and has not been run through CI itself. No ngspice run took
+more than 7.2 minutes. Some operating points converge only by ngspice's
+transient fallback (`op_fallback` in `signoff/pending`). The cost of each
+bench, and the reserve that later steps need, are in `doc/budget.rst`.
 `make sim` prints 0.806 V, 7.8 mV of ripple and 45.2 % efficiency at tt,
 3.3 V and 10 uA.
 
@@ -116,6 +121,8 @@ in `doc/budget.rst`.
 | linear-branch flag over the last 50 us of a 150 us start-up at 10 uA, with 5 mV offsets that lift the linear set point above the sag threshold | at most 0.3 | 4.5365e-08 | V | ff_hot iload=1e-05 vdd=3.3 | 1.7678e-08 | 4.5365e-08 | met on the schematic |
 | average pass-device current over the same last 50 us: the divider, not the linear branch, carries the load | at most 0.5 | 0.041907 | uA | ff_hot iload=1e-05 vdd=3.3 | 0.035339 | 0.041907 | met on the schematic |
 | highest output after a 10 us input step from 0, once the output has first passed 0.76 V | at most 0.88 | 0.9146 | V | ff_hot iload=1e-06 vdd=2.7 | 0.83391 | 0.9146 | missed on the schematic |
+| highest output within 100 us of a 10 us input step from 0, started from the operating point at zero input, once the output has first passed 0.76 V | at most 0.88 | 0.9244 | V | ff_hot iload=1e-06 vdd=2.7 | 0.83296 | 0.9244 | missed on the schematic |
+| output averaged over each 10 us window from 50 to 150 us after the input falls from 3.3 V to 2.86 V, divide-by-three just above its falling threshold | at least 0.76, at most 0.84 | 0.85354 | V | ff_hot iload=1e-06 | 0.7817 | 0.85354 | missed on the schematic |
 | highest output once back above 0.76 V after the input falls from 3.3 V to 1.2 V in 5 us, stays 30 us and returns in 5 us | at most 0.88 | 1.0229 | V | tt iload=1e-05 | 0.91153 | 1.0229 | missed on the schematic |
 | output averaged over each 10 us window from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.76, at most 0.84 | 0.83319 | V | ss_cold iload=1e-06 temp=125 vdd=2.8 | 0.82221 | 0.83319 | met on the schematic |
 | lowest and highest output from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.72, at most 0.88 | 0.84827 | V | ss_cold iload=1e-05 temp=125 vdd=2.8 | 0.80437 | 0.84827 | met on the schematic |
@@ -126,19 +133,21 @@ in `doc/budget.rst`.
 
 `output_bounds` reads as met because `reg` starts from the steady state. The
 output does leave its window in other runs of this sign-off. After a
-start-up it passes 0.88 V at 2.4 and 2.7 V (`startup_peak`, up to 0.915 V),
-and at ff_hot a start into divide-by-three can pass it too. After a restart
-from a brown-out to 1.2 V it reaches 0.912 to 1.023 V at every corner
-(`restart_peak`). In both cases several packets land before the skip
-comparator decides (Design failures, "Several units transfer before the skip
-comparator decides"). `output_average_mismatch` uses four samples at tt,
-where the frequency loop sets the output. At ff_hot the skip comparator sets
-it, and with mismatch there the 10 us averages stay below 0.834 V
-(`skip_set_average_mismatch`). The skip comparator's threshold spreads from
-0.799 to 0.840 V over 30 samples (`skip_threshold_mismatch`), and only one
-sample passes 0.84 V, by 0.2 mV. `output_average` reads as met, but at
-ff_hot and 1 uA in divide-by-three near the bottom of its range, a 10 us
-average can pass 0.84 V.
+start-up it passes 0.88 V at 2.4 and 2.7 V (`startup_peak`, up to 0.915 V).
+Started from the operating point at zero input rather than from uic, it
+reaches 0.924 V, and at ff_hot a start into divide-by-three passes 0.88 V
+too, at 0.887 V (`startup_peak_dc`). After a restart from a brown-out to 1.2
+V it reaches 0.912 to 1.023 V at every corner (`restart_peak`). In each case
+several packets land before the skip comparator decides (Design failures,
+"Several units transfer before the skip comparator decides" and "Skip tap
+that lags after the comparator's resizing"). `output_average_mismatch` uses
+four samples at tt, where the frequency loop sets the output. At ff_hot the
+skip comparator sets it, and with mismatch there the 10 us averages stay
+below 0.834 V (`skip_set_average_mismatch`). The skip comparator's threshold
+spreads from 0.799 to 0.840 V over 30 samples (`skip_threshold_mismatch`),
+and only one sample passes 0.84 V, by 0.2 mV. `output_average` reads as met,
+but at ff_hot and 1 uA in divide-by-three near the bottom of its range, a 10
+us average reaches 0.854 V (`low_range_average`).
 
 ## Using it
 
