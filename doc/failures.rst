@@ -415,7 +415,8 @@ Five changes were tried, each outside CI on the schematic. None is built.
    met, but ``frequency_loop_overshoot`` at ss_cold rose from 1.7 to
    42.6 %, ``slow_hot_average`` (0.859 V) and ``slow_hot_bounds`` (0.898 V)
    failed, and ``line_ramp`` rose to 0.898 V.
-4. The third change with 50 fF of MIM on hold and hold_n (next entry). In a
+4. The third change with 50 fF of MIM (5 x 5 um) on hold and on hold_n
+   (next entry). In a
    sign-off run stopped before ``cold_reg``, ``skip_trip`` and
    ``low_range`` had finished, ``startup_peak_dc`` was met at every point (0.870 V at
    worst) and ``line_ramp`` read 0.885 V, but ``frequency_loop_overshoot``
