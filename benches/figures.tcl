@@ -93,10 +93,12 @@ proc figures::startup_dc {} {
     report vout_high [peak_after_rise [column $data time] [column $data vout] 0.76]
 }
 
-# The input has settled at 2.86 V by 30 us; the measured part begins at 50 us
+# The input has settled at 2.86 V by 15 us; the measured part begins where
+# the steady-state benches begin theirs
 proc figures::low_range {} {
+    global settled
     set data [table low_range]
-    report_output [column $data time] [column $data vout] 50e-6
+    report_output [column $data time] [column $data vout] $settled
 }
 
 # Cold start at 0 us; the measured part begins at 100 us

@@ -14,7 +14,7 @@ cload load 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(vout)
-tran 10n 100u 0 50n
+tran 10n 70u 0 50n
 let vout = v(vout)
 wrdata startup_dc.dat vout
 .endc

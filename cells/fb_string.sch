@@ -51,14 +51,12 @@ spiceprefix=X
 mult=1}
 T {49 units, skip at
 0.4 x 100 / 49 = 0.816 V} 15 107 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -80 0 0 {name=Cskip_top model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {speed-up, about 0.5 pF,
-so the skip comparator
-sees a step at once} 235 -48 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -80 0 0 {name=Cskip_top model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+T {lead, about 1.2 pF, so a fast
+rise reaches the tap at about 0.65
+of its size (0.49 at DC)} 235 -48 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 80 0 0 {name=Cskip_bot model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {in the divider's ratio with
-the tap loads, so a step
-is not overshot} 235 112 0 0 0.2 0.2 {}
+T {about 0.5 pF} 235 112 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l3 sig_type=std_logic lab=tap_skip}
 
 T {tap_osc} 500 -300 0 0 0.4 0.4 {}

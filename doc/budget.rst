@@ -248,8 +248,11 @@ longest run 5.6 minutes of ``freq_loop`` at ss_cold). 7c567dc took 118.3 minutes
 over the 105 minutes. Its two new benches alone took 37.4 CPU-minutes on
 an otherwise idle machine, so even the benches before them at their
 earlier cost would have taken about 100 minutes. ``startup_dc`` and
-``low_range`` are therefore out of ``signoff/luvran.toml`` again until
-their cost or the cost of the other benches is cut.
+``low_range`` therefore left ``signoff/luvran.toml``, and came back cut to
+70 and 90 us of simulated time. In a sign-off run of the tree with the skip
+tap's lead on 8 cores they took 14.8 and 11.8 CPU-minutes, and the benches
+that 1fdc6b3 also runs took 172 CPU-minutes, against 160.6 on 2 cores, so
+the whole comes to about 199 CPU-minutes on 8 cores.
 
 Reserve for later steps
 -----------------------

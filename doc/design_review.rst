@@ -291,6 +291,6 @@ built yet the row says that too.
      - From the operating point at zero input a start-up peaked at 0.924 V,
        because the resized skip pair's gate makes its tap lag a fast rise.
      - breaks the output window after start-up
-     - A lead on the skip tap with 50 fF on hold met it outside CI.
-       Not built yet.
+     - A lead on the skip tap (24 x 24 um) with 50 fF on hold and hold_n.
+       Built: 0.864 V at worst.
      - ``startup_peak_dc``, ``low_range_average``

@@ -394,7 +394,7 @@ resized pair has eight times that gate area, so during the rise the tap
 stands at about 0.47 of the output instead of 0.49, and it trips about
 20 mV late at the output.
 
-Five changes were tried, each outside CI on the schematic. None is built.
+Five changes were tried on the schematic. The fifth is built.
 
 1. Cskip_top from 16 x 16 to 20 x 20 um, so the tap leads a fast rise a
    little. ``startup_peak_dc`` at ff_hot still reads 0.891 V at 2.7 V and
@@ -423,15 +423,26 @@ Five changes were tried, each outside CI on the schematic. None is built.
    at ss_cold read 48.8 %, ``output_average`` 0.855 V at ss_cold, 2.4 V and
    1 uA, and ``load_step_high`` 0.908 V (0.8985 V before).
 
-5. The second change with 50 fF of MIM on hold and hold_n. A sign-off run of
-   that tree on 6 cores met ``startup_peak_dc`` (0.866 V at worst),
-   ``restart_peak`` (0.835 V) and ``skip_threshold_mismatch`` (0.836 V), and
-   every row met before stayed met. ``startup_peak`` fell to 0.899 V,
+5. The second change with 50 fF of MIM on hold and hold_n, built. A fast
+   rise now reaches the tap at about 0.65 of its size. A sign-off run of the
+   built tree on 8 cores, with ``startup_peak_dc`` cut to 70 us and
+   ``low_range`` to 90 us, met ``startup_peak_dc`` (0.864 V at worst),
+   ``restart_peak`` (0.835 V) and ``skip_threshold_mismatch`` (0.836 V),
+   and every row met before stayed met. ``startup_peak`` fell to 0.899 V,
    ``line_ramp`` to 0.881 V, ``load_step_high`` to 0.890 V and
-   ``frequency_loop_overshoot`` to 95.0 %. ``low_range_average`` read
-   0.8402 V at ff_hot and 10 uA. The efficiency was 45.7 % at tt and 40.3 %
-   at ff_hot, and the quiescent current 1.153 uA. This change has no CI run
-   on 2 cores yet, so it is not built.
+   ``frequency_loop_overshoot`` to 95.0 %. The efficiency is 45.7 % at tt
+   and 40.3 % at ff_hot, and the quiescent current 1.153 uA.
+
+In that run the 10 us windows in divide-by-three at 2.86 V stay at or below
+0.821 V at every corner and load, so the bursts after a release are gone.
+``low_range_average`` still misses at ff_hot, for another cause. There the
+detector's comparator stands 0.8 mV from its falling trip at 2.86 V, and
+about 67 us after the input settles it changes the ratio. When run rises in
+divide-by-two, a unit closes on the output with no ring edge and lifts it by
+45 mV, to 0.863 V, and the window from 80 to 90 us averages 0.844 V at 1 uA.
+This is design review case 17, whose release of one unit per edge is not
+built. The ramp of ``det`` reads the same threshold as 2.832 V, because the
+comparator takes tens of microseconds to decide that close to its trip.
 
 A lead on the tap moves the skip decision earlier on every fast rise, so it
 also moves the light-load bursts and the drift of the control while the
@@ -452,8 +463,8 @@ run with ``chgtol=1e-16``, and the same run with 50 fF of MIM on hold and on
 hold_n, let one packet through at every release and peaked at 0.833 V
 against 0.861 V. So some of the extra packets in light-load bursts are
 false flips of the ring's latches at the default charge tolerance, as in
-the ratio latch before (Ratio latch that flipped by itself). The
-capacitance is not built. At 0.2 pF on each node it slowed the hold at
+the ratio latch before (Ratio latch that flipped by itself). 50 fF on each
+node is built with the fifth change above. At 0.2 pF on each node it slowed the hold at
 start-up, where the ring rail is near 0.78 V, and a start-up to 2.7 V at
 ff_hot and 1 uA peaked at 0.948 V against 0.924 V. 50 fF was tried only
 with a lead on the skip tap, in the fourth and fifth changes above.
@@ -486,8 +497,13 @@ budget. The CI run of 7c567dc, which added them, took 118.3 minutes on
 2 cores. Another sign-off ran on the other six cores during its first hour
 and slowed the benches that ran then by 20 to 40 %, but the two new benches
 alone took 37.4 CPU-minutes on an idle machine, which leaves about
-100 minutes even at the earlier cost of the rest. They are out of
-``signoff/luvran.toml`` until their runs, or others, are made cheaper.
+100 minutes even at the earlier cost of the rest. They left
+``signoff/luvran.toml`` and came back once cut: ``startup_dc`` runs 70 us
+rather than 100 us, which still leaves 15 us after the output passes
+0.76 V at ss_cold, and ``low_range`` lowers the input from 5 to 15 us and
+measures the windows from 40 to 90 us, rather than from 20 to 30 us and from
+50 to 150 us. In a sign-off run on 8 cores they took 14.8 and
+11.8 CPU-minutes.
 
 Figures that moved with the default tolerance and the repairs
 -------------------------------------------------------------

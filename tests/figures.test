@@ -175,25 +175,25 @@ test cold-reg-windows {twenty 10 us windows from 100 us, with the lowest and hig
 } -result {20 {0.74 0.9}}
 
 test startup-dc-peak {the peak of the start from the operating point counts once the output has passed 0.76 V} -body {
-    write_table startup_dc {time vout} {{0 0} {5e-6 0.3} {20e-6 0.5} {30e-6 0.78} {35e-6 0.89} {60e-6 0.80} {100e-6 0.80}}
+    write_table startup_dc {time vout} {{0 0} {5e-6 0.3} {20e-6 0.5} {30e-6 0.78} {35e-6 0.89} {60e-6 0.80} {70e-6 0.80}}
     dict get [figures startup_dc] vout_high
 } -result 0.89
 
 test startup-dc-never {an output that never passes 0.76 V fails the bench} -body {
-    write_table startup_dc {time vout} {{0 0} {20e-6 0.5} {100e-6 0.7}}
+    write_table startup_dc {time vout} {{0 0} {20e-6 0.5} {70e-6 0.7}}
     figures startup_dc
 } -returnCodes error -match glob -result {*never rises through 0.76*}
 
-test low-range-windows {ten 10 us windows from 50 us, one at 0.86 V, and the lowest and highest output after 50 us} -body {
+test low-range-windows {five 10 us windows from 40 us, one at 0.86 V, and the lowest and highest output after 40 us} -body {
     set rows {}
-    for {set n 0} {$n <= 150} {incr n} {
+    for {set n 0} {$n <= 90} {incr n} {
         if {$n == 25} {
             set vout 0.95
         } elseif {$n >= 60 && $n <= 70} {
             set vout 0.86
-        } elseif {$n == 100} {
+        } elseif {$n == 75} {
             set vout 0.90
-        } elseif {$n == 120} {
+        } elseif {$n == 85} {
             set vout 0.74
         } else {
             set vout 0.80
@@ -204,7 +204,7 @@ test low-range-windows {ten 10 us windows from 50 us, one at 0.86 V, and the low
     set found [figures low_range]
     set averages [dict get $found vout_avg]
     list [llength $averages] [near [tcl::mathfunc::max {*}$averages] 0.86] [dict get $found vout_peak]
-} -result {10 1 {0.74 0.9}}
+} -result {5 1 {0.74 0.9}}
 
 test startup-never {an output that never settles fails the bench} -body {
     write_table startup {time vout} {{0 0} {20e-6 0.5} {150e-6 0.7}}

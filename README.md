@@ -49,52 +49,44 @@ the gates of the switches whose source sits at vout.
 
 ## Results
 
-Figures from `signoff run signoff/luvran.toml`, run by `.ci/run` under
-`taskset -c 0,1` (2 cores) on a clean clone of commit 7c567dc with an empty
-HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples that a row
-asks for. Every figure is from the schematic, since no layout is extracted
-yet. The first row, `function_typical`, is the regulator at typical (3.3 V in,
-10 uA). The table is signoff's own `spec/table.md` of that run, copied
-unchanged. Rows marked missed, and rows not measured because their bench is
-not built, stand in `signoff/pending` with their reasons.
+Figures from `signoff run signoff/luvran.toml` on 8 cores, of the tree that
+adds the skip tap's lead and the hold capacitors: every corner (tt, ss_cold,
+ff_hot) and the mismatch samples that a row asks for. Every figure is from the
+schematic, since no layout is extracted yet. The first row,
+`function_typical`, is the regulator at typical (3.3 V in, 10 uA). The table
+is signoff's own `spec/table.md` of that run, copied unchanged. Rows marked
+missed, and rows not measured because their bench is not built, stand in
+`signoff/pending` with their reasons.
 
-The run ended SIGNOFF OPEN after 7100 s of wall time (118.3 minutes) on
-2 cores, with 14050 s of CPU time (234 CPU-minutes), over the 105 minutes
-that CI can spend on a 2-core machine. Another sign-off ran on the other
-six cores during its first hour. The two rows that 7c567dc added,
-`startup_peak_dc` (highest output after a start from the operating point
-at zero input) and `low_range_average` (the light-load average just above
-the falling ratio threshold), cost 37 CPU-minutes, so they are out of the
-sign-off again until their cost is cut. The table still shows their
-figures from that run, and `signoff/pending` lists them. The tree after
-7c567dc runs the same benches as the CI run of 1fdc6b3, which took
-80.8 minutes, and has not been run through CI itself. No ngspice run took
-more than 7.2 minutes. Some operating points converge only by ngspice's
+The run ended with the spec check failing only on rows that `signoff/pending`
+now lists, after 29.4 minutes of wall time and 199 CPU-minutes on 8 cores.
+A 2-core run of this tree under `.ci/run` is not recorded yet. No ngspice run
+took more than 6.1 minutes. Some operating points converge only by ngspice's
 transient fallback (`op_fallback` in `signoff/pending`). The cost of each
 bench, and the reserve that later steps need, are in `doc/budget.rst`.
-`make sim` prints 0.806 V, 7.8 mV of ripple and 45.2 % efficiency at tt,
+`make sim` prints 0.805 V, 7.9 mV of ripple and 45.7 % efficiency at tt,
 3.3 V and 10 uA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output averaged over each 10 us window, 3.3 V in, 10 uA load | at least 0.76, at most 0.84 | 0.80562 | V | tt iload=1e-05 vdd=3.3 | 0.80495 | 0.80562 | met on the schematic |
-| output averaged over each 10 us window, 3.3 V in, 10 uA load | at least 0.76, at most 0.84 | 0.81622 | V | ff_hot iload=1e-05 vdd=3.3 | 0.78954 | 0.81622 | met on the schematic |
-| output averaged over each 10 us window after start-up | at least 0.76, at most 0.84 | 0.83336 | V | ff_hot iload=1e-06 vdd=2.4 | 0.78482 | 0.83336 | met on the schematic |
-| lowest and highest instantaneous output after start-up | at least 0.72, at most 0.88 | 0.85874 | V | ff_hot iload=1e-05 vdd=2.4 | 0.7752 | 0.85874 | met on the schematic |
-| output averaged over each 10 us window, with mismatch | at least 0.76, at most 0.84 | 0.81366 | V | tt iload=1e-05 vdd=3.6 sample 2 | 0.78767 | 0.81366 | met on the schematic |
-| lowest and highest instantaneous output, with mismatch | at least 0.72, at most 0.88 | 0.83947 | V | tt iload=1e-05 vdd=3.6 sample 3 | 0.78573 | 0.83947 | met on the schematic |
-| output power over input power, bias included, 3.3 V in, 10 uA load | at least 40 | 45.169 | % | tt iload=1e-05 vdd=3.3 | 45.169 | 45.169 | met on the schematic |
-| output power over input power, bias included, 3.3 V in, 10 uA load | at least 35 | 40.147 | % | ff_hot iload=1e-05 vdd=3.3 | 40.147 | 46.901 | met on the schematic |
-| input current with no load, bias included | at most 1.5 | 1.1522 | uA | tt vdd=3.3 | 1.1522 | 1.1522 | met on the schematic |
-| input current with no load at 125 C, bias included | at most 1.5 | 1.2557 | uA | tt temp=125 vdd=3.3 | 1.2557 | 1.2557 | met on the schematic (stretch) |
-| from the start of a 10 us input step from 0 to 3.3 V until the output is above 0.76 V | at most 100 | 59.717 | us | ss_cold iload=1e-05 vdd=3.3 | 24.982 | 59.717 | met on the schematic |
-| lowest and highest output while the input ramps 1.8-3.6-1.8 V at 0.04 V/us under 10 uA | at least 0.72, at most 0.88 | 0.8959 | V | tt | 0.76375 | 0.8959 | missed on the schematic |
-| lowest output after the load steps from 1 to 10 uA in 5 us | at least 0.7 | 0.76865 | V | ss_cold vdd=1.8 | 0.76865 | 0.80716 | met on the schematic |
-| highest flag voltage in normal mode, 3.3 V in, 10 uA load | at most 0.3 | 4.1073e-07 | V | ss_cold iload=1e-05 vdd=3.3 | 2.1238e-08 | 4.1073e-07 | met on the schematic |
-| linear-branch pass current averaged over each 10 us window in normal mode | at most 0.5 | 6.022e-10 | uA | ff_hot iload=1e-05 vdd=3.3 | 1.6599e-20 | 6.022e-10 | met on the schematic |
-| lowest output with the linear branch held off by its test pin | at least 0.74 | 0.77425 | V | ss_cold iload=1e-05 vdd=3.3 | 0.77425 | 0.80746 | met on the schematic |
-| phase margin of the linear loop with the divider stopped | at least 45 | 62.231 | deg | ff_hot iload=1e-06 vdd=3.6 | 62.231 | 84.469 | met on the schematic |
-| overshoot of the oscillator control after a small load step, linear branch held off | at most 30 | 109.35 | % | ff_hot | 1.7393 | 109.35 | missed on the schematic |
+| output averaged over each 10 us window, 3.3 V in, 10 uA load | at least 0.76, at most 0.84 | 0.80509 | V | tt iload=1e-05 vdd=3.3 | 0.80494 | 0.80509 | met on the schematic |
+| output averaged over each 10 us window, 3.3 V in, 10 uA load | at least 0.76, at most 0.84 | 0.81586 | V | ff_hot iload=1e-05 vdd=3.3 | 0.78606 | 0.81586 | met on the schematic |
+| output averaged over each 10 us window after start-up | at least 0.76, at most 0.84 | 0.8364 | V | ff_hot iload=1e-06 vdd=2.4 | 0.78696 | 0.8364 | met on the schematic |
+| lowest and highest instantaneous output after start-up | at least 0.72, at most 0.88 | 0.84586 | V | ff_hot iload=1e-06 vdd=2.4 | 0.7731 | 0.84586 | met on the schematic |
+| output averaged over each 10 us window, with mismatch | at least 0.76, at most 0.84 | 0.81324 | V | tt iload=1e-05 vdd=3.6 sample 2 | 0.78929 | 0.81324 | met on the schematic |
+| lowest and highest instantaneous output, with mismatch | at least 0.72, at most 0.88 | 0.82 | V | tt iload=1e-05 vdd=3.6 sample 3 | 0.78711 | 0.82 | met on the schematic |
+| output power over input power, bias included, 3.3 V in, 10 uA load | at least 40 | 45.659 | % | tt iload=1e-05 vdd=3.3 | 45.659 | 45.659 | met on the schematic |
+| output power over input power, bias included, 3.3 V in, 10 uA load | at least 35 | 40.334 | % | ff_hot iload=1e-05 vdd=3.3 | 40.334 | 46.46 | met on the schematic |
+| input current with no load, bias included | at most 1.5 | 1.1532 | uA | tt vdd=3.3 | 1.1532 | 1.1532 | met on the schematic |
+| input current with no load at 125 C, bias included | at most 1.5 | 1.2632 | uA | tt temp=125 vdd=3.3 | 1.2632 | 1.2632 | met on the schematic (stretch) |
+| from the start of a 10 us input step from 0 to 3.3 V until the output is above 0.76 V | at most 100 | 59.855 | us | ss_cold iload=1e-06 vdd=3.3 | 25.013 | 59.855 | met on the schematic |
+| lowest and highest output while the input ramps 1.8-3.6-1.8 V at 0.04 V/us under 10 uA | at least 0.72, at most 0.88 | 0.88084 | V | tt | 0.76869 | 0.88084 | missed on the schematic |
+| lowest output after the load steps from 1 to 10 uA in 5 us | at least 0.7 | 0.76885 | V | ss_cold vdd=3.6 | 0.76885 | 0.80818 | met on the schematic |
+| highest flag voltage in normal mode, 3.3 V in, 10 uA load | at most 0.3 | 3.5105e-08 | V | ff_hot iload=1e-05 vdd=3.3 | 1.8197e-08 | 3.5105e-08 | met on the schematic |
+| linear-branch pass current averaged over each 10 us window in normal mode | at most 0.5 | 6.0543e-10 | uA | ff_hot iload=1e-05 vdd=3.3 | 1.8478e-20 | 6.0543e-10 | met on the schematic |
+| lowest output with the linear branch held off by its test pin | at least 0.74 | 0.78369 | V | ss_cold iload=1e-05 vdd=3.3 | 0.78369 | 0.80812 | met on the schematic |
+| phase margin of the linear loop with the divider stopped | at least 45 | 62.227 | deg | ff_hot iload=1e-06 vdd=3.6 | 62.227 | 84.468 | met on the schematic |
+| overshoot of the oscillator control after a small load step, linear branch held off | at most 30 | 95.041 | % | ff_hot | 3.3125 | 95.041 | missed on the schematic |
 | from enable to the third full-swing phase edge at the lowest control current | at most 20 | 6.3529 | us | ss_cold | 1.5427 | 6.3529 | met on the schematic |
 | input at which the divider is enabled, rising | at most 1.78 | 1.7265 | V | ff_hot | 1.6953 | 1.7265 | met on the schematic |
 | input at which the divider is disabled, falling | at least 1.55 | 1.6188 | V | tt | 1.6188 | 1.6214 | met on the schematic |
@@ -107,7 +99,7 @@ bench, and the reserve that later steps need, are in `doc/budget.rst`.
 | input offset of the oscillator control amplifier | at least -5, at most 5 | 1.1994 | mV | ss_cold | 0.18774 | 1.1994 | met on the schematic |
 | input offset of the linear-branch amplifier | at least -5, at most 5 | 0.44063 | mV | ss_cold | 0.095077 | 0.44063 | met on the schematic |
 | frequency_ota_offset_mismatch | at least -5, at most 5 | 7.7444 | mV | tt sample 19 | -6.038 | 7.7444 | missed on the schematic |
-| linear_ota_offset_mismatch | at least -5, at most 5 | 2.7948 | mV | tt sample 22 | -1.669 | 2.7948 | met on the schematic |
+| linear_ota_offset_mismatch | at least -5, at most 5 | 2.9273 | mV | tt sample 5 | -1.1436 | 2.9273 | met on the schematic |
 | model efficiency less transistor efficiency, in points, 3.3 V in, 10 uA load | at most 3 |  | points |  |  |  | not measured |
 | efficiency at 2 uA load from the model | at least 30 |  | % |  |  |  | not measured (stretch) |
 | failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -116,38 +108,36 @@ bench, and the reserve that later steps need, are in `doc/budget.rst`.
 | worst setup or hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | routing, DRC and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | changes of the ratio latch during a steady run at a constant input | at most 0 | 0 |  | tt iload=1e-06 vdd=1.8 | 0 | 0 | met on the schematic |
-| highest output after a 10 us input step to 3.6 V with the divider stopped, once the output has first passed 0.76 V | at most 0.88 | 0.78366 | V | ff_hot iload=0 vdd=3.6 | 0.76746 | 0.78366 | met on the schematic |
-| highest output after the load steps from 1 to 10 uA in 5 us, in divide-by-two near the top of its range | at most 0.88 | 0.89848 | V | ff_hot vdd=2.85 | 0.83678 | 0.89848 | missed on the schematic |
-| linear-branch flag over the last 50 us of a 150 us start-up at 10 uA, with 5 mV offsets that lift the linear set point above the sag threshold | at most 0.3 | 4.5365e-08 | V | ff_hot iload=1e-05 vdd=3.3 | 1.7678e-08 | 4.5365e-08 | met on the schematic |
-| average pass-device current over the same last 50 us: the divider, not the linear branch, carries the load | at most 0.5 | 0.041907 | uA | ff_hot iload=1e-05 vdd=3.3 | 0.035339 | 0.041907 | met on the schematic |
-| highest output after a 10 us input step from 0, once the output has first passed 0.76 V | at most 0.88 | 0.9146 | V | ff_hot iload=1e-06 vdd=2.7 | 0.83391 | 0.9146 | missed on the schematic |
-| highest output within 100 us of a 10 us input step from 0, started from the operating point at zero input, once the output has first passed 0.76 V | at most 0.88 | 0.9244 | V | ff_hot iload=1e-06 vdd=2.7 | 0.83296 | 0.9244 | missed on the schematic |
-| output averaged over each 10 us window from 50 to 150 us after the input falls from 3.3 V to 2.86 V, divide-by-three just above its falling threshold | at least 0.76, at most 0.84 | 0.85354 | V | ff_hot iload=1e-06 | 0.7817 | 0.85354 | missed on the schematic |
-| highest output once back above 0.76 V after the input falls from 3.3 V to 1.2 V in 5 us, stays 30 us and returns in 5 us | at most 0.88 | 1.0229 | V | tt iload=1e-05 | 0.91153 | 1.0229 | missed on the schematic |
-| output averaged over each 10 us window from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.76, at most 0.84 | 0.83319 | V | ss_cold iload=1e-06 temp=125 vdd=2.8 | 0.82221 | 0.83319 | met on the schematic |
-| lowest and highest output from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.72, at most 0.88 | 0.84827 | V | ss_cold iload=1e-05 temp=125 vdd=2.8 | 0.80437 | 0.84827 | met on the schematic |
-| output at which the skip comparator holds the ring, output rising at 1 mV/us | at most 0.84 | 0.81975 | V | ss_cold | 0.81861 | 0.81975 | met on the schematic |
-| output at which the skip comparator holds the ring, with mismatch | at most 0.84 | 0.84018 | V | ff_hot sample 25 | 0.79889 | 0.84018 | missed on the schematic |
-| output averaged over each 10 us window from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.76, at most 0.84 | 0.83369 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.81573 | 0.83369 | met on the schematic |
-| lowest and highest output from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.72, at most 0.88 | 0.8641 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.80667 | 0.8641 | met on the schematic |
+| highest output after a 10 us input step to 3.6 V with the divider stopped, once the output has first passed 0.76 V | at most 0.88 | 0.78364 | V | ff_hot iload=0 vdd=3.6 | 0.76744 | 0.78364 | met on the schematic |
+| highest output after the load steps from 1 to 10 uA in 5 us, in divide-by-two near the top of its range | at most 0.88 | 0.89032 | V | ss_cold vdd=2.85 | 0.83697 | 0.89032 | missed on the schematic |
+| linear-branch flag over the last 50 us of a 150 us start-up at 10 uA, with 5 mV offsets that lift the linear set point above the sag threshold | at most 0.3 | 3.8536e-08 | V | ff_hot iload=1e-05 vdd=3.3 | 1.7641e-08 | 3.8536e-08 | met on the schematic |
+| average pass-device current over the same last 50 us: the divider, not the linear branch, carries the load | at most 0.5 | 0.062827 | uA | ff_hot iload=1e-05 vdd=3.3 | 0.048589 | 0.062827 | met on the schematic |
+| highest output after a 10 us input step from 0, once the output has first passed 0.76 V | at most 0.88 | 0.89903 | V | tt iload=1e-06 vdd=2.7 | 0.8167 | 0.89903 | missed on the schematic |
+| highest output within 70 us of a 10 us input step from 0, started from the operating point at zero input, once the output has first passed 0.76 V | at most 0.88 | 0.86444 | V | ss_cold iload=1e-05 vdd=2.7 | 0.81383 | 0.86444 | met on the schematic |
+| output averaged over each 10 us window from 40 to 90 us, after the input has fallen from 3.3 V to 2.86 V by 15 us, divide-by-three just above its falling threshold | at least 0.76, at most 0.84 | 0.8443 | V | ff_hot iload=1e-06 | 0.78398 | 0.8443 | missed on the schematic |
+| highest output once back above 0.76 V after the input falls from 3.3 V to 1.2 V in 5 us, stays 30 us and returns in 5 us | at most 0.88 | 0.83451 | V | ss_cold iload=1e-05 | 0.82442 | 0.83451 | met on the schematic |
+| output averaged over each 10 us window from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.76, at most 0.84 | 0.83667 | V | ss_cold iload=1e-06 temp=125 vdd=2.8 | 0.82166 | 0.83667 | met on the schematic |
+| lowest and highest output from 100 to 300 us after a cold start at 2.8 V, slow devices at 125 C | at least 0.72, at most 0.88 | 0.8596 | V | ss_cold iload=1e-05 temp=125 vdd=2.8 | 0.807 | 0.8596 | met on the schematic |
+| output at which the skip comparator holds the ring, output rising at 1 mV/us | at most 0.84 | 0.81678 | V | ff_hot | 0.81621 | 0.81678 | met on the schematic |
+| output at which the skip comparator holds the ring, with mismatch | at most 0.84 | 0.83637 | V | ff_hot sample 25 | 0.79943 | 0.83637 | met on the schematic |
+| output averaged over each 10 us window from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.76, at most 0.84 | 0.83336 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.81547 | 0.83336 | met on the schematic |
+| lowest and highest output from 100 to 300 us after a cold start at 3.6 V and 10 uA, with mismatch | at least 0.72, at most 0.88 | 0.85645 | V | ff_hot iload=1e-05 vdd=3.6 sample 2 | 0.80561 | 0.85645 | met on the schematic |
 
 `output_bounds` reads as met because `reg` starts from the steady state. The
-output does leave its window in other runs of this sign-off. After a
-start-up it passes 0.88 V at 2.4 and 2.7 V (`startup_peak`, up to 0.915 V).
-Started from the operating point at zero input rather than from uic, it
-reaches 0.924 V, and at ff_hot a start into divide-by-three passes 0.88 V
-too, at 0.887 V (`startup_peak_dc`). After a restart from a brown-out to 1.2
-V it reaches 0.912 to 1.023 V at every corner (`restart_peak`). In each case
-several packets land before the skip comparator decides (Design failures,
-"Several units transfer before the skip comparator decides" and "Skip tap
-that lags after the comparator's resizing"). `output_average_mismatch` uses
-four samples at tt, where the frequency loop sets the output. At ff_hot the
-skip comparator sets it, and with mismatch there the 10 us averages stay
-below 0.834 V (`skip_set_average_mismatch`). The skip comparator's threshold
-spreads from 0.799 to 0.840 V over 30 samples (`skip_threshold_mismatch`),
-and only one sample passes 0.84 V, by 0.2 mV. `output_average` reads as met,
-but at ff_hot and 1 uA in divide-by-three near the bottom of its range, a 10
-us average reaches 0.854 V (`low_range_average`).
+output does leave its window in other runs of this sign-off. After a start-up
+from uic it passes 0.88 V at 2.7 V (`startup_peak`, up to 0.899 V at tt and
+ss_cold with 1 uA). Started from the operating point at zero input it stays at
+or below 0.865 V (`startup_peak_dc`). In each start several packets land
+before the skip comparator decides (Design failures, "Several units transfer
+before the skip comparator decides"). `output_average_mismatch` uses four
+samples at tt, where the frequency loop sets the output. At ff_hot the skip
+comparator sets it, and with mismatch there the 10 us averages stay below
+0.834 V (`skip_set_average_mismatch`). The skip comparator's threshold spreads
+from 0.799 to 0.836 V over 90 samples at the three corners
+(`skip_threshold_mismatch`). `output_average` reads as met, but with the input
+held at 2.86 V at ff_hot the detector changes the ratio to divide-by-two after
+about 67 us, a unit closes on the output at once, and one 10 us average at
+1 uA reaches 0.844 V (`low_range_average`, design review case 17).
 
 ## Using it
 
