@@ -431,7 +431,13 @@ Five changes were tried on the schematic. The fifth is built.
    and every row met before stayed met. ``startup_peak`` fell to 0.899 V,
    ``line_ramp`` to 0.881 V, ``load_step_high`` to 0.890 V and
    ``frequency_loop_overshoot`` to 95.0 %. The efficiency is 45.7 % at tt
-   and 40.3 % at ff_hot, and the quiescent current 1.153 uA.
+   and 40.3 % at ff_hot, and the quiescent current 1.153 uA. One corner
+   of a row went the other way: ``load_step_high`` at ss_cold rose from
+   0.837 to 0.890 V, while its worst figure fell from 0.8985 V at ff_hot to
+   0.8903 V. In that run, at 97.2 us, one ring tap fell during a hold while
+   the other two were low, the ring stood with all three taps low, and at
+   the next release all three rose together, so the three units transferred
+   at once and lifted the output by 80 mV.
 
 In that run the 10 us windows in divide-by-three at 2.86 V stay at or below
 0.821 V at every corner and load, so the bursts after a release are gone.
@@ -454,20 +460,22 @@ with their figures on the built circuit.
 Ring latches that flip when hold rises
 --------------------------------------
 
-With the second change above, ``reg`` at tt, 2.4 V and 1 uA showed a
-release of the ring that let three packets through. The hold edge itself
-fits in one 20 ns time step, because the skip comparator's Schmitt stage
-and the hold gate switch within it, and in that step ph0 fell and ph2 rose,
-although the input of ph2's stage had not changed. The same
-run with ``chgtol=1e-16``, and the same run with 50 fF of MIM on hold and on
-hold_n, let one packet through at every release and peaked at 0.833 V
-against 0.861 V. So some of the extra packets in light-load bursts are
-false flips of the ring's latches at the default charge tolerance, as in
-the ratio latch before (Ratio latch that flipped by itself). 50 fF on each
-node is built with the fifth change above. At 0.2 pF on each node it slowed the hold at
-start-up, where the ring rail is near 0.78 V, and a start-up to 2.7 V at
-ff_hot and 1 uA peaked at 0.948 V against 0.924 V. 50 fF was tried only
-with a lead on the skip tap, in the fourth and fifth changes above.
+With the second change above, ``reg`` at tt, 2.4 V and 1 uA showed a release
+of the ring that let three packets through. The hold edge itself fits in one
+20 ns time step, because the skip comparator's Schmitt stage and the hold
+gate switch within it, and in that step ph0 fell and ph2 rose, although the
+input of ph2's stage had not changed. The same run with ``chgtol=1e-16``,
+and the same run with 50 fF of MIM on hold and on hold_n, let one packet
+through at every release and peaked at 0.833 V against 0.861 V. So some of
+the extra packets in light-load bursts are false flips of the ring's latches
+at the default charge tolerance, as in the ratio latch before (Ratio latch
+that flipped by itself). 50 fF on each node is built with the fifth change
+above. It does not keep every hold from corrupting the ring: in
+``load_step`` at ss_cold a hold that met a ring edge left all three taps low
+(fifth change above). At 0.2 pF on each node it slowed the hold at start-up,
+where the ring rail is near 0.78 V, and a start-up to 2.7 V at ff_hot and
+1 uA peaked at 0.948 V against 0.924 V. 50 fF was tried only with a lead on
+the skip tap, in the fourth and fifth changes above.
 
 Sign-off too slow for CI
 ------------------------

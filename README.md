@@ -138,6 +138,10 @@ from 0.799 to 0.836 V over 90 samples at the three corners
 held at 2.86 V at ff_hot the detector changes the ratio to divide-by-two after
 about 67 us, a unit closes on the output at once, and one 10 us average at
 1 uA reaches 0.844 V (`low_range_average`, design review case 17).
+`load_step_high` now misses at ss_cold (0.890 V), where it was met before
+the skip tap's lead: there a hold that met a ring edge left all three ring
+taps low, and at the next release the three units transferred at once
+(`ring_hold_flip` in `signoff/pending`).
 
 ## Using it
 
