@@ -18,8 +18,8 @@ earlier columns are from CI runs of ec48e35 on 8 cores, as configured
 changed to ``method=gear klu``. The later columns are from this layout of
 the benches: the sign-off run of 9298064 on 8 cores (``signoff run`` of the
 working tree that became that commit), and ``.ci/run`` on clean clones of
-9298064, 3b0fba9, 402c654, 1fdc6b3 and 7c567dc under ``taskset -c 0,1`` with
-an empty HOME.
+9298064, 3b0fba9, 402c654, 1fdc6b3, 7c567dc and e1af780 under
+``taskset -c 0,1`` with an empty HOME.
 3b0fba9 adds the start-up peak at 2.4, 2.7 and 3.6 V, the brown-out and the
 run on slow devices at 125 C, 402c654 the skip comparator's threshold and
 two mismatch samples at ff_hot, and each gave the same figures as the run
@@ -43,7 +43,8 @@ CPU time.
      - 402c654, 2 cores
      - 1fdc6b3, 2 cores
      - 7c567dc, 2 cores
-     - Longest run, 7c567dc
+     - e1af780, 2 cores
+     - Longest run, e1af780
    * - reg
      - 39
      - 182
@@ -54,7 +55,8 @@ CPU time.
      - 53.2
      - 55.2
      - 66.9
-     - 3.6
+     - 48.0
+     - 2.6
    * - freq_loop
      - 3
      - 42
@@ -65,7 +67,8 @@ CPU time.
      - 12.5
      - 11.4
      - 14.5
-     - 7.2
+     - 14.7
+     - 6.7
    * - ramp
      - 3
      - 37
@@ -76,7 +79,8 @@ CPU time.
      - 11.9
      - 11.6
      - 16.6
-     - 5.7
+     - 13.4
+     - 4.7
    * - load_step
      - 9
      - 34
@@ -87,7 +91,8 @@ CPU time.
      - 13.3
      - 12.2
      - 16.0
-     - 3.2
+     - 16.4
+     - 3.3
    * - startup_offsets
      - 3
      - 30
@@ -98,7 +103,8 @@ CPU time.
      - 6.4
      - 6.4
      - 7.8
-     - 3.7
+     - 8.8
+     - 4.3
    * - startup
      - 24 (6 before 3b0fba9)
      - 19
@@ -109,7 +115,8 @@ CPU time.
      - 25.7
      - 26.0
      - 31.6
-     - 5.0
+     - 35.3
+     - 4.4
    * - held (and normal before)
      - 3 (6 before)
      - 29
@@ -120,11 +127,13 @@ CPU time.
      - 4.2
      - 3.8
      - 4.9
+     - 4.4
      - 1.8
    * - eff
      - none (3 before)
      - 20
      - not recorded
+     - folded into reg
      - folded into reg
      - folded into reg
      - folded into reg
@@ -142,7 +151,8 @@ CPU time.
      - 5.9
      - 5.7
      - 6.0
-     - 2.3
+     - 9.7
+     - 3.9
    * - cold_reg (from 3b0fba9)
      - 4 (2 in 3b0fba9)
      -
@@ -153,7 +163,8 @@ CPU time.
      - 13.5
      - 13.5
      - 13.9
-     - 5.9
+     - 20.7
+     - 8.2
    * - skip_trip (from 402c654)
      - 93
      -
@@ -164,7 +175,8 @@ CPU time.
      - 8.8
      - 9.1
      - 10.8
-     - 0.1
+     - 13.0
+     - 0.2
    * - startup_dc (from 7c567dc)
      - 24
      -
@@ -175,6 +187,7 @@ CPU time.
      -
      -
      - 20.5
+     - 19.1
      - 2.2
    * - low_range (from 7c567dc)
      - 6
@@ -186,7 +199,8 @@ CPU time.
      -
      -
      - 16.9
-     - 5.2
+     - 13.9
+     - 4.0
    * - branch_powerup
      - 6
      -
@@ -197,7 +211,8 @@ CPU time.
      - 1.7
      - 1.6
      - 2.4
-     - 0.5
+     - 2.1
+     - 0.3
    * - offsets
      - 33
      - 35
@@ -208,6 +223,7 @@ CPU time.
      - 1.5
      - 1.5
      - 1.9
+     - 2.0
      - 0.6
    * - quiescent, det, osc_start, lin_loop
      - 50
@@ -219,7 +235,8 @@ CPU time.
      - 2.8
      - 2.6
      - 4.4
-     - 0.9
+     - 3.6
+     - 0.4
    * - Total
      - 303
      - 409
@@ -230,7 +247,8 @@ CPU time.
      - 161.4
      - 160.6
      - 235.1
-     - 7.2
+     - 225.9
+     - 8.2
 
 Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
 configured, 32 minutes with KLU (84 minutes on 2 cores), and for 9298064
@@ -248,11 +266,24 @@ longest run 5.6 minutes of ``freq_loop`` at ss_cold). 7c567dc took 118.3 minutes
 over the 105 minutes. Its two new benches alone took 37.4 CPU-minutes on
 an otherwise idle machine, so even the benches before them at their
 earlier cost would have taken about 100 minutes. ``startup_dc`` and
-``low_range`` therefore left ``signoff/luvran.toml``, and came back cut to
-70 and 90 us of simulated time. In a sign-off run of the tree with the skip
-tap's lead on 8 cores they took 14.8 and 11.8 CPU-minutes, and the benches
-that 1fdc6b3 also runs took 172 CPU-minutes, against 160.6 on 2 cores, so
-the whole comes to about 199 CPU-minutes on 8 cores.
+``low_range`` therefore left ``signoff/luvran.toml``. e1af780 adds the skip
+tap's lead and the hold capacitors, and brings the two back cut to 70 and
+90 us of simulated time. Its CI run took 113.7 minutes (226 CPU-minutes,
+longest run 8.2 minutes of ``cold_reg`` at ff_hot with mismatch), again over
+the 105 minutes; one other simulation ran on another core during its first
+3 minutes. The two benches
+took 33.0 CPU-minutes, and the lead and the hold capacitors made the other
+switching runs dearer than in the run of 1fdc6b3 (``startup`` by a third,
+``cold_reg`` by a half, ``brownout`` by 70 %), while ``reg`` became
+cheaper.
+So ``startup_dc`` and ``low_range`` are out of ``signoff/luvran.toml``
+again, and ``signoff/pending`` lists their figures from that run. The CI run
+of f7951bb, the tree without them, took 114.7 minutes (227 CPU-minutes,
+longest run 8.4 minutes), also over the 105 minutes, with nothing else
+running. Its runs took up to 50 % longer than the same runs of e1af780
+(``reg`` 66.0 against 48.0 CPU-minutes, ``held`` 6.7 against 4.4), so the
+cost of the same work varies by that much between runs on this machine, and
+the sign-off as it stands does not fit the budget with any margin.
 
 Reserve for later steps
 -----------------------

@@ -426,7 +426,8 @@ Five changes were tried on the schematic. The fifth is built.
 5. The second change with 50 fF of MIM on hold and hold_n, built. A fast
    rise now reaches the tap at about 0.65 of its size. A sign-off run of the
    built tree on 8 cores, with ``startup_peak_dc`` cut to 70 us and
-   ``low_range`` to 90 us, met ``startup_peak_dc`` (0.864 V at worst),
+   ``low_range`` to 90 us, and the CI run of e1af780 with the same
+   figures, met ``startup_peak_dc`` (0.864 V at worst),
    ``restart_peak`` (0.835 V) and ``skip_threshold_mismatch`` (0.836 V),
    and every row met before stayed met. ``startup_peak`` fell to 0.899 V,
    ``line_ramp`` to 0.881 V, ``load_step_high`` to 0.890 V and
@@ -510,8 +511,13 @@ alone took 37.4 CPU-minutes on an idle machine, which leaves about
 rather than 100 us, which still leaves 15 us after the output passes
 0.76 V at ss_cold, and ``low_range`` lowers the input from 5 to 15 us and
 measures the windows from 40 to 90 us, rather than from 20 to 30 us and from
-50 to 150 us. In a sign-off run on 8 cores they took 14.8 and
-11.8 CPU-minutes.
+50 to 150 us. With the skip tap's lead and the hold capacitors (e1af780)
+the CI run still took 113.7 minutes: the two benches took 19.1 and
+13.9 CPU-minutes, and ``startup``, ``cold_reg`` and ``brownout`` took a
+third to 70 % more than before. So the two rows left the sign-off again.
+Bringing them back needs cheaper switching runs, or a stop of
+``startup_dc`` a fixed simulated time after the output passes 0.76 V;
+neither is tried yet.
 
 Figures that moved with the default tolerance and the repairs
 -------------------------------------------------------------

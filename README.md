@@ -49,23 +49,34 @@ the gates of the switches whose source sits at vout.
 
 ## Results
 
-Figures from `signoff run signoff/luvran.toml` on 8 cores, of the tree that
-adds the skip tap's lead and the hold capacitors: every corner (tt, ss_cold,
-ff_hot) and the mismatch samples that a row asks for. Every figure is from the
-schematic, since no layout is extracted yet. The first row,
-`function_typical`, is the regulator at typical (3.3 V in, 10 uA). The table
-is signoff's own `spec/table.md` of that run, copied unchanged. Rows marked
-missed, and rows not measured because their bench is not built, stand in
-`signoff/pending` with their reasons.
+Figures from `signoff run signoff/luvran.toml`, run by `.ci/run` under
+`taskset -c 0,1` (2 cores) on a clean clone of commit e1af780 with an empty
+HOME: every corner (tt, ss_cold, ff_hot) and the mismatch samples that a row
+asks for. A sign-off run of the same tree on 8 cores gave the same table.
+Every figure is from the schematic, since no layout is extracted yet. The
+first row, `function_typical`, is the regulator at typical (3.3 V in,
+10 uA). The table is signoff's own `spec/table.md` of that run, copied
+unchanged. Rows marked missed, and rows not measured because their bench is
+not built, stand in `signoff/pending` with their reasons.
 
-The run ended with the spec check failing only on rows that `signoff/pending`
-now lists, after 29.4 minutes of wall time and 199 CPU-minutes on 8 cores.
-A 2-core run of this tree under `.ci/run` is not recorded yet. No ngspice run
-took more than 6.1 minutes. Some operating points converge only by ngspice's
-transient fallback (`op_fallback` in `signoff/pending`). The cost of each
-bench, and the reserve that later steps need, are in `doc/budget.rst`.
-`make sim` prints 0.805 V, 7.9 mV of ripple and 45.7 % efficiency at tt,
-3.3 V and 10 uA.
+The run ended SIGNOFF OPEN after 113.7 minutes of wall time on 2 cores
+(226 CPU-minutes), over the 105 minutes that CI can spend on a 2-core
+machine. One other simulation ran on another core during its first
+3 minutes. Its rows `startup_peak_dc` (highest
+output after a start from the operating point at zero input) and
+`low_range_average` (the light-load average at 2.86 V in divide-by-three)
+cost 33 CPU-minutes, so they are out of `signoff/luvran.toml` again, and
+`signoff/pending` lists them with their figures from this run.
+The tree without them, f7951bb, took 114.7 minutes under the same `.ci/run`
+(227 CPU-minutes) and ended SIGNOFF OPEN, also over the 105 minutes: with nothing
+else running, its runs took up to 50 % longer than the same runs in the run
+of e1af780 (`reg` 66.0 against 48.0 CPU-minutes), so the same work varies
+that much from run to run on this machine. No ngspice run took more than
+8.4 minutes. Some operating
+points converge only by ngspice's transient fallback (`op_fallback` in
+`signoff/pending`). The cost of each bench, and the reserve that later steps
+need, are in `doc/budget.rst`. `make sim` prints 0.805 V, 7.9 mV of ripple
+and 45.7 % efficiency at tt, 3.3 V and 10 uA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -127,21 +138,22 @@ bench, and the reserve that later steps need, are in `doc/budget.rst`.
 output does leave its window in other runs of this sign-off. After a start-up
 from uic it passes 0.88 V at 2.7 V (`startup_peak`, up to 0.899 V at tt and
 ss_cold with 1 uA). Started from the operating point at zero input it stays at
-or below 0.865 V (`startup_peak_dc`). In each start several packets land
-before the skip comparator decides (Design failures, "Several units transfer
-before the skip comparator decides"). `output_average_mismatch` uses four
-samples at tt, where the frequency loop sets the output. At ff_hot the skip
-comparator sets it, and with mismatch there the 10 us averages stay below
-0.834 V (`skip_set_average_mismatch`). The skip comparator's threshold spreads
-from 0.799 to 0.836 V over 90 samples at the three corners
+or below 0.865 V (`startup_peak_dc`, out of the sign-off again for its cost).
+In the uic starts several packets land before the skip comparator decides
+(Design failures, "Several units transfer before the skip comparator
+decides"). `output_average_mismatch` uses four samples at tt, where the
+frequency loop sets the output. At ff_hot the skip comparator sets it, and
+with mismatch there the 10 us averages stay below 0.834 V
+(`skip_set_average_mismatch`). The skip comparator's threshold spreads from
+0.799 to 0.836 V over 90 samples at the three corners
 (`skip_threshold_mismatch`). `output_average` reads as met, but with the input
 held at 2.86 V at ff_hot the detector changes the ratio to divide-by-two after
-about 67 us, a unit closes on the output at once, and one 10 us average at
-1 uA reaches 0.844 V (`low_range_average`, design review case 17).
-`load_step_high` now misses at ss_cold (0.890 V), where it was met before
-the skip tap's lead: there a hold that met a ring edge left all three ring
-taps low, and at the next release the three units transferred at once
-(`ring_hold_flip` in `signoff/pending`).
+about 67 us, a unit closes on the output at once, and one 10 us average at 1
+uA reaches 0.844 V (`low_range_average`, design review case 17, out of the
+sign-off again for its cost). `load_step_high` now misses at ss_cold (0.890
+V), where it was met before the skip tap's lead: there a hold that met a ring
+edge left all three ring taps low, and at the next release the three units
+transferred at once (`ring_hold_flip` in `signoff/pending`).
 
 ## Using it
 
