@@ -435,10 +435,14 @@ Five changes were tried on the schematic. The fifth is built.
    and 40.3 % at ff_hot, and the quiescent current 1.153 uA. One corner
    of a row went the other way: ``load_step_high`` at ss_cold rose from
    0.837 to 0.890 V, while its worst figure fell from 0.8985 V at ff_hot to
-   0.8903 V. In that run, at 97.2 us, one ring tap fell during a hold while
-   the other two were low, the ring stood with all three taps low, and at
-   the next release all three rose together, so the three units transferred
-   at once and lifted the output by 80 mV.
+   0.8903 V. In that run, at 97.2 us, the ring stood with all three taps
+   low, and at the next release all three rose together, so the three
+   units transferred at once and lifted the output by 80 mV. This was first
+   put down to a hold that met a ring edge. It is a ring latch flipping
+   within one 50 ns time step with the hold steady: the same case at
+   ss_cold and 2.85 V with ``reltol=1e-4``, or with a 5 ns largest step,
+   keeps the ring's sequence, and only the coarse run flips a latch. So the
+   ss_cold figure is the simulator's, not the circuit's.
 
 In that run the 10 us windows in divide-by-three at 2.86 V stay at or below
 0.821 V at every corner and load, so the bursts after a release are gone.
@@ -471,9 +475,9 @@ through at every release and peaked at 0.833 V against 0.861 V. So some of
 the extra packets in light-load bursts are false flips of the ring's latches
 at the default charge tolerance, as in the ratio latch before (Ratio latch
 that flipped by itself). 50 fF on each node is built with the fifth change
-above. It does not keep every hold from corrupting the ring: in
-``load_step`` at ss_cold a hold that met a ring edge left all three taps low
-(fifth change above). At 0.2 pF on each node it slowed the hold at start-up,
+above. In ``load_step`` at ss_cold a ring latch still flips
+within one 50 ns time step with the hold steady (fifth change above); a
+run with ``reltol=1e-4`` or a 5 ns largest step does not show it. At 0.2 pF on each node it slowed the hold at start-up,
 where the ring rail is near 0.78 V, and a start-up to 2.7 V at ff_hot and
 1 uA peaked at 0.948 V against 0.924 V. 50 fF was tried only with a lead on
 the skip tap, in the fourth and fifth changes above.
