@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim test check clean
+.PHONY: all sim slow test check clean
 
 all: $(NETLISTS)
 
@@ -22,6 +22,11 @@ build/cells:
 
 sim: all
 	signoff sim signoff/luvran.toml reg --corner tt --samples 0 --at vdd=3.3 --at iload=1e-5
+
+# the start-up from the operating point and the light-load run at 2.86 V, at
+# every corner: rows of the project's own kept out of CI for their time
+slow: all
+	signoff sim signoff/slow/luvran_slow.toml startup_dc low_range
 
 test: all check
 	@echo "Open items (signoff/pending):"

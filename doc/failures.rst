@@ -450,10 +450,10 @@ In that run the 10 us windows in divide-by-three at 2.86 V stay at or below
 detector's comparator stands 0.8 mV from its falling trip at 2.86 V, and
 about 67 us after the input settles it changes the ratio. When run rises in
 divide-by-two, a unit closes on the output with no ring edge and lifts it by
-45 mV, to 0.863 V, and the window from 80 to 90 us averages 0.844 V at 1 uA.
-This is design review case 17, whose release of one unit per edge is not
-built. The ramp of ``det`` reads the same threshold as 2.832 V, because the
-comparator takes tens of microseconds to decide that close to its trip.
+45 mV, to 0.863 V, and the window from 80 to 90 us averages 0.844 V at 1 uA
+(entry "Units that close on the output when run rises"). The ramp of
+``det`` reads the same threshold as 2.832 V, because the comparator takes
+tens of microseconds to decide that close to its trip.
 
 A lead on the tap moves the skip decision earlier on every fast rise, so it
 also moves the light-load bursts and the drift of the control while the
@@ -481,6 +481,53 @@ run with ``reltol=1e-4`` or a 5 ns largest step does not show it. At 0.2 pF on e
 where the ring rail is near 0.78 V, and a start-up to 2.7 V at ff_hot and
 1 uA peaked at 0.948 V against 0.924 V. 50 fF was tried only with a lead on
 the skip tap, in the fourth and fifth changes above.
+
+Units that close on the output when run rises
+---------------------------------------------
+
+Each unit driver follows its ring tap as soon as run is high, so when run
+rises after the break of a ratio change, every unit closes at once on the
+output in whichever phase its tap stands, with no ring edge and no skip
+decision. In ``low_range`` at ff_hot and 1 uA the detector changes the
+ratio to divide-by-two about 67 us after the input settles at 2.86 V; when
+run rises, one unit lifts the output by 45 mV, to 0.863 V, and the window
+from 80 to 90 us averages 0.8443 V, for 0.84 (design review case 17). The
+release of one unit per edge after run rises is not built yet, and
+``low_range_average`` stays open in ``signoff/pending``.
+
+1. Each unit driver held its unit in break until it was armed: a first
+   latch set once the tap was low with run high, a second set at the tap's
+   next rising edge, and run low cleared both (five devices each). The
+   level shifter's enable and reset and the parallel gate took the armed
+   pair in place of run, and ``steady_state.ic`` set the armed state beside
+   the ring's, since the operating point left the latches unarmed. The
+   tree with the arming was run by ``.ci/run`` on a clean clone under
+   ``taskset -c 0,1``, and by ``make slow``; every figure below is from
+   the schematic. ``low_range_average`` was met at every corner (0.8259 V
+   at worst, ff_hot and 1 uA), ``load_step_high`` was met at every corner
+   (0.8608 V at ff_hot), and ``startup_peak`` fell to 0.8914 V at worst
+   (0.8990 V before), with four of 24 points above 0.88 V against three.
+   But the sign-off ended SIGNOFF FAIL: ``slow_hot_average`` read 0.8944 V
+   and ``slow_hot_bounds`` 0.9021 V (ss_cold at 125 C, 2.8 V, 1 uA), both
+   met before at 0.8367 and 0.8596 V. ``startup_peak_dc`` rose from 0.8644
+   to 0.8777 V (ss_cold, 2.7 V, 1 uA), above the 0.865 V that the
+   start-ups from the operating point reach without the arming, and
+   ``line_ramp`` rose from 0.8808 to 0.8872 V at tt and from 0.8674 to
+   0.8872 V at ff_hot, where it was met. After the falling ratio change
+   the output has sagged below the sag threshold, so the ring runs at its
+   top rate once the units are armed, and six to eight packets land within
+   about 1 us before the skip comparator holds the ring. In a shortened
+   ramp from 3.6 V at 0.04 V/us (one run each outside the sign-off) that
+   burst peaked at 0.8885 V at tt with the arming and 0.8766 V without it,
+   and at 0.8924 V at ff_hot with it and 0.8977 V without it, so the number
+   of packets follows the timing of the edges, as in the light-load bursts
+   above; the decision taken before each phase edge (design review case
+   16) is their fix. That CI run took 131.0 minutes on 2 cores
+   (260 CPU-minutes; ``make slow`` ran on four other cores during its last
+   50 minutes), and its longest run, ``freq_loop`` at ss_cold, took
+   10.5 minutes. Not landed: two rows met before failed, and a start-up
+   from the operating point and ``line_ramp`` at ff_hot got worse. Why the
+   run on slow devices at 125 C rose is not analysed yet.
 
 Sign-off too slow for CI
 ------------------------

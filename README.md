@@ -65,8 +65,8 @@ machine. One other simulation ran on another core during its first
 3 minutes. Its rows `startup_peak_dc` (highest
 output after a start from the operating point at zero input) and
 `low_range_average` (the light-load average at 2.86 V in divide-by-three)
-cost 33 CPU-minutes, so they are out of `signoff/luvran.toml` again, and
-`signoff/pending` lists them with their figures from this run.
+cost 33 CPU-minutes, so they are out of `signoff/luvran.toml` again: `make slow` runs them
+outside CI, and `signoff/pending` lists them with their figures from this run.
 The tree without them, f7951bb, took 114.7 minutes under the same `.ci/run`
 (227 CPU-minutes) and ended SIGNOFF OPEN, also over the 105 minutes: with nothing
 else running, its runs took up to 50 % longer than the same runs in the run
@@ -138,7 +138,7 @@ and 45.7 % efficiency at tt, 3.3 V and 10 uA.
 output does leave its window in other runs of this sign-off. After a start-up
 from uic it passes 0.88 V at 2.7 V (`startup_peak`, up to 0.899 V at tt and
 ss_cold with 1 uA). Started from the operating point at zero input it stays at
-or below 0.865 V (`startup_peak_dc`, out of the sign-off again for its cost).
+or below 0.865 V (`startup_peak_dc`, run by `make slow` outside CI for its cost).
 In the uic starts several packets land before the skip comparator decides
 (Design failures, "Several units transfer before the skip comparator
 decides"). `output_average_mismatch` uses four samples at tt, where the
@@ -149,8 +149,8 @@ with mismatch there the 10 us averages stay below 0.834 V
 (`skip_threshold_mismatch`). `output_average` reads as met, but with the input
 held at 2.86 V at ff_hot the detector changes the ratio to divide-by-two after
 about 67 us, a unit closes on the output at once, and one 10 us average at 1
-uA reaches 0.844 V (`low_range_average`, design review case 17, out of the
-sign-off again for its cost). `load_step_high` reads 0.890 V at ss_cold because
+uA reaches 0.844 V (`low_range_average`, design review case 17, run by
+`make slow` outside CI for its cost). `load_step_high` reads 0.890 V at ss_cold because
 a ring latch flips within one 50 ns time step of that run, after which the
 three units transfer together; a run with `reltol=1e-4` or a 5 ns largest
 step does not show the flip, so the ss_cold figure is the simulator's.
@@ -160,7 +160,14 @@ step does not show the flip, so the ss_cold figure is the simulator's.
 Two commands set up and check a fresh clone:
 
     make sim     # simulates the regulator at typical, 3.3 V and 10 uA, and prints its output, ripple and efficiency
-    make test    # builds every netlist, runs the project's own tests, then signoff on every configuration in signoff/
+    make test    # builds every netlist, runs the project's own tests, then signoff on every configuration directly in signoff/
+
+`make slow` runs the two rows of the project's own that are kept out of CI
+for their time, `startup_peak_dc` and `low_range_average`, at every corner
+(`signoff sim` on `signoff/slow/luvran_slow.toml`, which adds their benches
+and rows to `signoff/luvran.toml`), prints each row's verdict, and fails
+while a row misses: `low_range_average` misses at 0.8443 V (ff_hot, 1 uA)
+in the run of the table below.
 
 `make` alone builds the netlists of the leaf cells from their xschem
 schematics into `build/cells/`. `.ci/run` installs the Debian packages that
@@ -179,6 +186,6 @@ and `signoff/pending` lists what is still open with its reason.
 | cells/ | leaf cells, one hand-drawn xschem schematic each |
 | spice/ | hand-written SPICE above the leaves, `luvran.spice` is the top |
 | benches/ | ngspice testbenches and the Tcl that takes their figures |
-| signoff/ | the signoff configuration, the copy of the specification's limits, the open items |
+| signoff/ | the signoff configuration, the copy of the specification's limits, the open items; in slow/, the configuration of the rows run outside CI |
 | doc/ | design review, design failures, sign-off budget |
 | tests/ | tests of the project's own measurements; inputs in tests/cases |
