@@ -19,7 +19,9 @@ changed to ``method=gear klu``. The later columns are from this layout of
 the benches: the sign-off run of 9298064 on 8 cores (``signoff run`` of the
 working tree that became that commit), and ``.ci/run`` on clean clones of
 9298064, 3b0fba9, 402c654, 1fdc6b3, 7c567dc and e1af780 under
-``taskset -c 0,1`` with an empty HOME.
+``taskset -c 0,1`` with an empty HOME, and of the tree with the arming of
+the unit drivers, which is not landed (Design failures, "Units that close
+on the output when run rises").
 3b0fba9 adds the start-up peak at 2.4, 2.7 and 3.6 V, the brown-out and the
 run on slow devices at 125 C, 402c654 the skip comparator's threshold and
 two mismatch samples at ff_hot, and each gave the same figures as the run
@@ -44,6 +46,7 @@ CPU time.
      - 1fdc6b3, 2 cores
      - 7c567dc, 2 cores
      - e1af780, 2 cores
+     - arming (not landed), 2 cores
      - Longest run, e1af780
    * - reg
      - 39
@@ -56,6 +59,7 @@ CPU time.
      - 55.2
      - 66.9
      - 48.0
+     - 71.4
      - 2.6
    * - freq_loop
      - 3
@@ -68,6 +72,7 @@ CPU time.
      - 11.4
      - 14.5
      - 14.7
+     - 22.2
      - 6.7
    * - ramp
      - 3
@@ -80,6 +85,7 @@ CPU time.
      - 11.6
      - 16.6
      - 13.4
+     - 17.1
      - 4.7
    * - load_step
      - 9
@@ -92,6 +98,7 @@ CPU time.
      - 12.2
      - 16.0
      - 16.4
+     - 23.5
      - 3.3
    * - startup_offsets
      - 3
@@ -104,6 +111,7 @@ CPU time.
      - 6.4
      - 7.8
      - 8.8
+     - 12.1
      - 4.3
    * - startup
      - 24 (6 before 3b0fba9)
@@ -116,6 +124,7 @@ CPU time.
      - 26.0
      - 31.6
      - 35.3
+     - 46.9
      - 4.4
    * - held (and normal before)
      - 3 (6 before)
@@ -128,11 +137,13 @@ CPU time.
      - 3.8
      - 4.9
      - 4.4
+     - 7.0
      - 1.8
    * - eff
      - none (3 before)
      - 20
      - not recorded
+     - folded into reg
      - folded into reg
      - folded into reg
      - folded into reg
@@ -152,6 +163,7 @@ CPU time.
      - 5.7
      - 6.0
      - 9.7
+     - 15.8
      - 3.9
    * - cold_reg (from 3b0fba9)
      - 4 (2 in 3b0fba9)
@@ -164,6 +176,7 @@ CPU time.
      - 13.5
      - 13.9
      - 20.7
+     - 22.3
      - 8.2
    * - skip_trip (from 402c654)
      - 93
@@ -176,6 +189,7 @@ CPU time.
      - 9.1
      - 10.8
      - 13.0
+     - 13.5
      - 0.2
    * - startup_dc (from 7c567dc)
      - 24
@@ -188,6 +202,7 @@ CPU time.
      -
      - 20.5
      - 19.1
+     - make slow
      - 2.2
    * - low_range (from 7c567dc)
      - 6
@@ -200,6 +215,7 @@ CPU time.
      -
      - 16.9
      - 13.9
+     - make slow
      - 4.0
    * - branch_powerup
      - 6
@@ -212,6 +228,7 @@ CPU time.
      - 1.6
      - 2.4
      - 2.1
+     - 3.1
      - 0.3
    * - offsets
      - 33
@@ -224,6 +241,7 @@ CPU time.
      - 1.5
      - 1.9
      - 2.0
+     - 2.1
      - 0.6
    * - quiescent, det, osc_start, lin_loop
      - 50
@@ -236,6 +254,7 @@ CPU time.
      - 2.6
      - 4.4
      - 3.6
+     - 4.4
      - 0.4
    * - Total
      - 303
@@ -248,6 +267,7 @@ CPU time.
      - 160.6
      - 235.1
      - 225.9
+     - 261.5
      - 8.2
 
 Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
@@ -284,6 +304,18 @@ running. Its runs took up to 50 % longer than the same runs of e1af780
 (``reg`` 66.0 against 48.0 CPU-minutes, ``held`` 6.7 against 4.4), so the
 cost of the same work varies by that much between runs on this machine, and
 the sign-off as it stands does not fit the budget with any margin.
+
+The tree with the arming of the unit drivers took 131.0 minutes under the
+same ``.ci/run`` (261 CPU-minutes), and its longest run, ``freq_loop`` at
+ss_cold, took 10.5 minutes: over both limits. ``make slow`` ran on four
+other cores during its last 50 minutes. With ten other simulations
+running, the arming made ``reg`` runs at 3.0 and 3.3 V about 12 % dearer
+than the same runs without it, so of the rise over the same benches in the
+run of e1af780 (261 against 193 CPU-minutes) about a third is the arming
+and the rest the machine's speed on that day. The landed tree has the
+cells, benches and sign-off configuration of f7951bb, and runs
+``startup_dc`` and ``low_range`` under ``make slow`` outside CI. Its own
+``.ci/run`` on 2 cores has not been run yet.
 
 Reserve for later steps
 -----------------------

@@ -59,24 +59,26 @@ first row, `function_typical`, is the regulator at typical (3.3 V in,
 unchanged. Rows marked missed, and rows not measured because their bench is
 not built, stand in `signoff/pending` with their reasons.
 
-The run ended SIGNOFF OPEN after 113.7 minutes of wall time on 2 cores
-(226 CPU-minutes), over the 105 minutes that CI can spend on a 2-core
-machine. One other simulation ran on another core during its first
-3 minutes. Its rows `startup_peak_dc` (highest
-output after a start from the operating point at zero input) and
-`low_range_average` (the light-load average at 2.86 V in divide-by-three)
-cost 33 CPU-minutes, so they are out of `signoff/luvran.toml` again: `make slow` runs them
-outside CI, and `signoff/pending` lists them with their figures from this run.
-The tree without them, f7951bb, took 114.7 minutes under the same `.ci/run`
-(227 CPU-minutes) and ended SIGNOFF OPEN, also over the 105 minutes: with nothing
+The run ended SIGNOFF OPEN after 113.7 minutes of wall time on 2 cores (226
+CPU-minutes), over the 105 minutes that CI can spend on a 2-core machine.
+One other simulation ran on another core during its first 3 minutes. Its
+rows `startup_peak_dc` (highest output after a start from the operating
+point at zero input) and `low_range_average` (the light-load average at 2.86
+V in divide-by-three) cost 33 CPU-minutes, so they are out of
+`signoff/luvran.toml` again: `make slow` runs them outside CI, and
+`signoff/pending` lists them with their figures from this run. The tree
+without them, f7951bb, took 114.7 minutes under the same `.ci/run` (227 CPU-
+minutes) and ended SIGNOFF OPEN, also over the 105 minutes: with nothing
 else running, its runs took up to 50 % longer than the same runs in the run
 of e1af780 (`reg` 66.0 against 48.0 CPU-minutes), so the same work varies
-that much from run to run on this machine. No ngspice run took more than
-8.4 minutes. Some operating
-points converge only by ngspice's transient fallback (`op_fallback` in
-`signoff/pending`). The cost of each bench, and the reserve that later steps
-need, are in `doc/budget.rst`. `make sim` prints 0.805 V, 7.9 mV of ripple
-and 45.7 % efficiency at tt, 3.3 V and 10 uA.
+that much from run to run on this machine. No ngspice run took more than 8.4
+minutes. Some operating points converge only by ngspice's transient fallback
+(`op_fallback` in `signoff/pending`). The cost of each bench, and the
+reserve that later steps need, are in `doc/budget.rst`. The commits after
+f7951bb change documents and add `make slow`, not the cells, benches or
+sign-off configuration; their own 2-core `.ci/run` has not been run yet.
+`make sim` prints 0.805 V, 7.9 mV of ripple and 45.7 % efficiency at tt, 3.3
+V and 10 uA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -166,8 +168,9 @@ Two commands set up and check a fresh clone:
 for their time, `startup_peak_dc` and `low_range_average`, at every corner
 (`signoff sim` on `signoff/slow/luvran_slow.toml`, which adds their benches
 and rows to `signoff/luvran.toml`), prints each row's verdict, and fails
-while a row misses: `low_range_average` misses at 0.8443 V (ff_hot, 1 uA)
-in the run of the table below.
+while a row misses. On a clean clone of e644790 it gave the figures of the
+table below, `startup_peak_dc` met at 0.8644 V and `low_range_average`
+missed at 0.8443 V (ff_hot, 1 uA), and so it failed.
 
 `make` alone builds the netlists of the leaf cells from their xschem
 schematics into `build/cells/`. `.ci/run` installs the Debian packages that
