@@ -67,8 +67,8 @@ point at zero input) and `low_range_average` (the light-load average at 2.86
 V in divide-by-three) cost 33 CPU-minutes, so they are out of
 `signoff/luvran.toml` again: `make slow` runs them outside CI, and
 `signoff/pending` lists them with their figures from this run. The tree
-without them, f7951bb, took 114.7 minutes under the same `.ci/run` (227 CPU-
-minutes) and ended SIGNOFF OPEN, also over the 105 minutes: with nothing
+without them, f7951bb, took 114.7 minutes under the same `.ci/run` (227
+CPU-minutes) and ended SIGNOFF OPEN, also over the 105 minutes: with nothing
 else running, its runs took up to 50 % longer than the same runs in the run
 of e1af780 (`reg` 66.0 against 48.0 CPU-minutes), so the same work varies
 that much from run to run on this machine. No ngspice run took more than 8.4
