@@ -523,7 +523,7 @@ release of one unit per edge after run rises is not built yet, and
    of packets follows the timing of the edges, as in the light-load bursts
    above; the decision taken before each phase edge (design review case
    16) is their fix. That CI run took 131.0 minutes on 2 cores
-   (260 CPU-minutes; ``make slow`` ran on four other cores during its last
+   (261 CPU-minutes; ``make slow`` ran on four other cores during its last
    50 minutes), and its longest run, ``freq_loop`` at ss_cold, took
    10.5 minutes. Not landed: two rows met before failed, and a start-up
    from the operating point and ``line_ramp`` at ff_hot got worse. Why the
