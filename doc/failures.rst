@@ -517,7 +517,9 @@ release of one unit per edge after run rises is not built yet, and
    the output has sagged below the sag threshold, so the ring runs at its
    top rate once the units are armed, and six to eight packets land within
    about 1 us before the skip comparator holds the ring. In a shortened
-   ramp from 3.6 V at 0.04 V/us (one run each outside the sign-off) that
+   ramp from 3.6 V at 0.04 V/us (one run each outside the sign-off,
+   without its ngspice start-up file and so without the ``hsa``
+   compatibility mode) that
    burst peaked at 0.8885 V at tt with the arming and 0.8766 V without it,
    and at 0.8924 V at ff_hot with it and 0.8977 V without it, so the number
    of packets follows the timing of the edges, as in the light-load bursts
@@ -526,8 +528,14 @@ release of one unit per edge after run rises is not built yet, and
    (261 CPU-minutes; ``make slow`` ran on four other cores during its last
    50 minutes), and its longest run, ``freq_loop`` at ss_cold, took
    10.5 minutes. Not landed: two rows met before failed, and a start-up
-   from the operating point and ``line_ramp`` at ff_hot got worse. Why the
-   run on slow devices at 125 C rose is not analysed yet.
+   from the operating point and ``line_ramp`` at ff_hot got worse. The same
+   ``cold_reg`` deck at ss_cold, 125 C, 2.8 V and 1 uA, run outside the
+   sign-off, gave the sign-off's figures with its start-up file (0.8367 V
+   at worst over the 10 us windows without the arming, 0.8944 V with it),
+   and without that file the two trees swapped: 0.8908 V (highest
+   0.9057 V) without the arming, 0.8364 V (highest 0.8441 V) with it. The
+   ring stands held for about 90 % of that run, so whether these two rows
+   are met follows numerical detail, as in the light-load bursts above.
 
 Sign-off too slow for CI
 ------------------------
