@@ -168,7 +168,7 @@ built yet the row says that too.
        ratio change at tt and 1 uA peaked at 0.895 V.
      - breaks ``output_bounds`` in ordinary discharge
      - Release the units one per edge under the decision of case 16. Not
-       built yet; an arming latch pair per unit driver was tried and left
+       built yet; three armings of the unit drivers were tried and left
        out (design failures, "Units that close on the output when run
        rises").
      - a row with the input falling slowly through the ratio change at

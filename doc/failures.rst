@@ -491,9 +491,12 @@ output in whichever phase its tap stands, with no ring edge and no skip
 decision. In ``low_range`` at ff_hot and 1 uA the detector changes the
 ratio to divide-by-two about 67 us after the input settles at 2.86 V; when
 run rises, one unit lifts the output by 45 mV, to 0.863 V, and the window
-from 80 to 90 us averages 0.8443 V, for 0.84 (design review case 17). The
-release of one unit per edge after run rises is not built yet, and
-``low_range_average`` stays open in ``signoff/pending``.
+from 80 to 90 us averages 0.8443 V, for 0.84 (design review case 17).
+Three attempts at releasing the units one per edge after run rises are
+recorded below. Each met ``low_range_average`` and each raised a start-up
+from the operating point at 2.7 V above the 0.865 V that the built circuit
+reaches, so none is built, and ``low_range_average`` stands in
+``signoff/pending`` as unmet with the built circuit's 0.8443 V.
 
 1. Each unit driver held its unit in break until it was armed: a first
    latch set once the tap was low with run high, a second set at the tap's
@@ -536,6 +539,49 @@ release of one unit per edge after run rises is not built yet, and
    0.9057 V) without the arming, 0.8364 V (highest 0.8441 V) with it. The
    ring stands held for about 90 % of that run, so whether these two rows
    are met follows numerical detail, as in the light-load bursts above.
+
+2. The arming of the first attempt, with a second way to arm: while the
+   sag comparator flags the output low, run high arms the unit at once
+   (two devices per unit on the ring-level sag flag and on run), so that a
+   sagging output gets its charge without waiting for an edge. Runs of
+   ``signoff sim`` on the working tree at the corners named, outside CI
+   and on the schematic: ``low_range_average`` was met at 0.8258 V
+   (ff_hot, 1 uA), ``line_ramp`` was met at every corner (0.8732 V at tt,
+   0.8522 V at ss_cold, 0.8758 V at ff_hot), ``load_step_high`` read
+   0.8521 V at ff_hot, and ``slow_hot_average`` stayed met at 0.8372 V.
+   But ``make slow`` put ``startup_peak_dc`` at 0.8828 V (tt, 2.7 V, 1 uA;
+   0.8548 V in the built circuit). In a start from the operating point the
+   ring's rail rises slowly and the ring first runs with it near 0.8 V,
+   where the sag flag and the taps barely beat the latches' long pull-ups,
+   so the units armed 1 to 2 us apart. With the sag stack 4 um wide the
+   three units armed together as the flag rose, and ``make slow`` still
+   read 0.8737 V (tt, 2.7 V, 10 uA), 0.8701 V (ss_cold, 2.7 V, 10 uA) and
+   0.8666 V (ss_cold, 2.4 V, 1 uA). Widths of 2, 4 and 8 um gave 0.8580,
+   0.8652 and 0.8720 V in the one start at tt, 2.7 V and 1 uA, so the
+   start-up peak follows the timing of the burst (case 16), not the width.
+   Not built: start-ups from the operating point rose above 0.865 V.
+
+3. Arming only after a ratio change: a latch in the mode leaf (seven
+   devices) set when a ratio change starts with in_ok high and cleared by
+   in_ok low, whose output arms every unit at once when run rises from
+   power-up until the first ratio change, beside the sag flag of the
+   second attempt (one more device per unit). Same kind of runs:
+   ``low_range_average`` met at 0.8273 V, but ``startup_peak_dc`` read
+   0.8821 V (ss_cold, 2.7 V, 10 uA) and 0.8807 V (tt, 2.7 V, 1 uA),
+   ``slow_hot_average`` missed at 0.8587 V (ss_cold at 125 C, 2.8 V,
+   1 uA), and ``line_ramp`` read 0.8871 V at ff_hot. The start at 2.7 V
+   showed why the latch did not help: in that start the mode leaf selects
+   divide-by-three about 1.4 us after run first rises and returns to
+   divide-by-two about 8 us later, before the ring runs, so the start-up
+   itself holds two ratio changes and its units wait for edges. The built
+   circuit makes the same two changes in the same start, within 0.5 us of
+   those times (``startup_ratio_flip`` in ``signoff/pending``). Not built: a row that
+   was met failed and the start-ups from the operating point rose.
+
+The three attempts moved single start-up peaks by up to 28 mV and the
+10 us averages at ss_cold and 125 C by up to 58 mV, some up and some down,
+as the timing of the bursts changed. So the release per edge waits for the
+decision taken before each phase edge (design review case 16).
 
 Sign-off too slow for CI
 ------------------------
