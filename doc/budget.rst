@@ -19,9 +19,9 @@ changed to ``method=gear klu``. The later columns are from this layout of
 the benches: the sign-off run of 9298064 on 8 cores (``signoff run`` of the
 working tree that became that commit), and ``.ci/run`` on clean clones of
 9298064, 3b0fba9, 402c654, 1fdc6b3, 7c567dc and e1af780 under
-``taskset -c 0,1`` with an empty HOME, and of the tree with the arming of
+``taskset -c 0,1`` with an empty HOME, of the tree with the arming of
 the unit drivers, which is not landed (Design failures, "Units that close
-on the output when run rises").
+on the output when run rises"), and of 1c95961.
 3b0fba9 adds the start-up peak at 2.4, 2.7 and 3.6 V, the brown-out and the
 run on slow devices at 125 C, 402c654 the skip comparator's threshold and
 two mismatch samples at ff_hot, and each gave the same figures as the run
@@ -47,6 +47,7 @@ CPU time.
      - 7c567dc, 2 cores
      - e1af780, 2 cores
      - arming (not landed), 2 cores
+     - 1c95961, 2 cores
      - Longest run, e1af780
    * - reg
      - 39
@@ -60,6 +61,7 @@ CPU time.
      - 66.9
      - 48.0
      - 71.4
+     - 70.3
      - 2.6
    * - freq_loop
      - 3
@@ -73,6 +75,7 @@ CPU time.
      - 14.5
      - 14.7
      - 22.2
+     - 14.6
      - 6.7
    * - ramp
      - 3
@@ -86,6 +89,7 @@ CPU time.
      - 16.6
      - 13.4
      - 17.1
+     - 13.9
      - 4.7
    * - load_step
      - 9
@@ -99,6 +103,7 @@ CPU time.
      - 16.0
      - 16.4
      - 23.5
+     - 16.1
      - 3.3
    * - startup_offsets
      - 3
@@ -112,6 +117,7 @@ CPU time.
      - 7.8
      - 8.8
      - 12.1
+     - 8.9
      - 4.3
    * - startup
      - 24 (6 before 3b0fba9)
@@ -125,6 +131,7 @@ CPU time.
      - 31.6
      - 35.3
      - 46.9
+     - 35.8
      - 4.4
    * - held (and normal before)
      - 3 (6 before)
@@ -138,11 +145,13 @@ CPU time.
      - 4.9
      - 4.4
      - 7.0
+     - 5.5
      - 1.8
    * - eff
      - none (3 before)
      - 20
      - not recorded
+     - folded into reg
      - folded into reg
      - folded into reg
      - folded into reg
@@ -164,6 +173,7 @@ CPU time.
      - 6.0
      - 9.7
      - 15.8
+     - 9.9
      - 3.9
    * - cold_reg (from 3b0fba9)
      - 4 (2 in 3b0fba9)
@@ -177,6 +187,7 @@ CPU time.
      - 13.9
      - 20.7
      - 22.3
+     - 23.8
      - 8.2
    * - skip_trip (from 402c654)
      - 93
@@ -190,6 +201,7 @@ CPU time.
      - 10.8
      - 13.0
      - 13.5
+     - 13.0
      - 0.2
    * - startup_dc (from 7c567dc)
      - 24
@@ -202,6 +214,7 @@ CPU time.
      -
      - 20.5
      - 19.1
+     - make slow
      - make slow
      - 2.2
    * - low_range (from 7c567dc)
@@ -216,6 +229,7 @@ CPU time.
      - 16.9
      - 13.9
      - make slow
+     - make slow
      - 4.0
    * - branch_powerup
      - 6
@@ -229,6 +243,7 @@ CPU time.
      - 2.4
      - 2.1
      - 3.1
+     - 2.0
      - 0.3
    * - offsets
      - 33
@@ -242,6 +257,7 @@ CPU time.
      - 1.9
      - 2.0
      - 2.1
+     - 1.7
      - 0.6
    * - quiescent, det, osc_start, lin_loop
      - 50
@@ -255,6 +271,7 @@ CPU time.
      - 4.4
      - 3.6
      - 4.4
+     - 3.8
      - 0.4
    * - Total
      - 303
@@ -268,6 +285,7 @@ CPU time.
      - 235.1
      - 225.9
      - 261.5
+     - 219.3
      - 8.2
 
 Wall time of the whole ``make test``: 62 minutes on 8 cores for ec48e35 as
@@ -312,10 +330,16 @@ other cores during its last 50 minutes. With ten other simulations
 running, the arming made ``reg`` runs at 3.0 and 3.3 V about 12 % dearer
 than the same runs without it, so of the rise over the same benches in the
 run of e1af780 (261 against 193 CPU-minutes) about a third is the arming
-and the rest the machine's speed on that day. The landed tree has the
-cells, benches and sign-off configuration of f7951bb, and runs
-``startup_dc`` and ``low_range`` under ``make slow`` outside CI. Its own
-``.ci/run`` on 2 cores has not been run yet.
+and the rest the machine's speed on that day. 1c95961 has the cells,
+benches and sign-off configuration of f7951bb, and runs ``startup_dc`` and
+``low_range`` under ``make slow`` outside CI. Its ``.ci/run`` on 2 cores,
+with nothing else running, took 111.5 minutes (219 CPU-minutes) and gave
+the same figures as the run of e1af780 on every row that both have: over
+the 105 minutes again. Its
+longest run, ``cold_reg`` at ff_hot with mismatch sample 2, took
+11.2 minutes, over the 10 minutes that one ngspice run may take; the same
+run took 8.4 minutes or less in the runs of e1af780 and f7951bb. So the
+sign-off as it stands meets neither limit on this machine.
 
 Reserve for later steps
 -----------------------

@@ -71,12 +71,17 @@ without them, f7951bb, took 114.7 minutes under the same `.ci/run` (227
 CPU-minutes) and ended SIGNOFF OPEN, also over the 105 minutes: with nothing
 else running, its runs took up to 50 % longer than the same runs in the run
 of e1af780 (`reg` 66.0 against 48.0 CPU-minutes), so the same work varies
-that much from run to run on this machine. No ngspice run took more than 8.4
-minutes. Some operating points converge only by ngspice's transient fallback
+that much from run to run on this machine. In that run no ngspice run took
+more than 8.4 minutes. Some operating points converge only by ngspice's transient fallback
 (`op_fallback` in `signoff/pending`). The cost of each bench, and the
 reserve that later steps need, are in `doc/budget.rst`. The commits after
 f7951bb change documents and add `make slow`, not the cells, benches or
-sign-off configuration; their own 2-core `.ci/run` has not been run yet.
+sign-off configuration. The same `.ci/run` on a clean clone of 1c95961,
+with nothing else running, gave the same figure on every row of the table
+that it runs (all but `startup_peak_dc` and `low_range_average`) and ended
+SIGNOFF OPEN after 111.5 minutes (219 CPU-minutes), over the 105 minutes;
+its longest ngspice run, `cold_reg` at ff_hot with mismatch sample 2, took
+11.2 minutes, over the 10 minutes that one run may take.
 `make sim` prints 0.805 V, 7.9 mV of ripple and 45.7 % efficiency at tt, 3.3
 V and 10 uA.
 
