@@ -544,8 +544,9 @@ reaches, so none is built, and ``low_range_average`` stands in
    sag comparator flags the output low, run high arms the unit at once
    (two devices per unit on the ring-level sag flag and on run), so that a
    sagging output gets its charge without waiting for an edge. Runs of
-   ``signoff sim`` on the working tree at the corners named, outside CI
-   and on the schematic: ``low_range_average`` was met at 0.8258 V
+   ``signoff sim`` on the working tree at the corners named, and a
+   ``signoff run`` of it on 8 cores stopped before its end (``line_ramp``
+   at ss_cold), all outside CI and on the schematic: ``low_range_average`` was met at 0.8258 V
    (ff_hot, 1 uA), ``line_ramp`` was met at every corner (0.8732 V at tt,
    0.8522 V at ss_cold, 0.8758 V at ff_hot), ``load_step_high`` read
    0.8521 V at ff_hot, and ``slow_hot_average`` stayed met at 0.8372 V.
@@ -556,9 +557,11 @@ reaches, so none is built, and ``low_range_average`` stands in
    so the units armed 1 to 2 us apart. With the sag stack 4 um wide the
    three units armed together as the flag rose, and ``make slow`` still
    read 0.8737 V (tt, 2.7 V, 10 uA), 0.8701 V (ss_cold, 2.7 V, 10 uA) and
-   0.8666 V (ss_cold, 2.4 V, 1 uA). Widths of 2, 4 and 8 um gave 0.8580,
-   0.8652 and 0.8720 V in the one start at tt, 2.7 V and 1 uA, so the
-   start-up peak follows the timing of the burst (case 16), not the width.
+   0.8666 V (ss_cold, 2.4 V, 1 uA). Widths of 2, 4 and 8 um, each set in
+   the netlist of signoff's deck for the start at tt, 2.7 V and 1 uA and
+   run by ngspice with signoff's start-up file, gave 0.8580, 0.8652 and
+   0.8720 V there, so the start-up peak follows the timing of the burst
+   (case 16), not the width.
    Not built: start-ups from the operating point rose above 0.865 V.
 
 3. Arming only after a ratio change: a latch in the mode leaf (seven
