@@ -335,11 +335,11 @@ benches and sign-off configuration of f7951bb, and runs ``startup_dc`` and
 ``low_range`` under ``make slow`` outside CI. Its ``.ci/run`` on 2 cores,
 with nothing else running, took 111.5 minutes (219 CPU-minutes) and gave
 the same figures as the run of e1af780 on every row that both have: over
-the 105 minutes again. Its
-longest run, ``cold_reg`` at ff_hot with mismatch sample 2, took
-11.2 minutes, over the 10 minutes that one ngspice run may take; the same
-run took 8.4 minutes or less in the runs of e1af780 and f7951bb. So the
-sign-off as it stands meets neither limit on this machine.
+the 105 minutes again. Its longest run, ``cold_reg`` at ff_hot with
+mismatch sample 2, took 11.2 minutes, over the 10 minutes that one ngspice
+run may take; the same run took 8.4 minutes or less in the runs of e1af780
+and f7951bb. So the sign-off as it stands meets neither limit on this
+machine.
 
 Reserve for later steps
 -----------------------

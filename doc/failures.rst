@@ -546,10 +546,11 @@ reaches, so none is built, and ``low_range_average`` stands in
    sagging output gets its charge without waiting for an edge. Runs of
    ``signoff sim`` on the working tree at the corners named, and a
    ``signoff run`` of it on 8 cores stopped before its end (``line_ramp``
-   at ss_cold), all outside CI and on the schematic: ``low_range_average`` was met at 0.8258 V
-   (ff_hot, 1 uA), ``line_ramp`` was met at every corner (0.8732 V at tt,
-   0.8522 V at ss_cold, 0.8758 V at ff_hot), ``load_step_high`` read
-   0.8521 V at ff_hot, and ``slow_hot_average`` stayed met at 0.8372 V.
+   at ss_cold), all outside CI and on the schematic:
+   ``low_range_average`` was met at 0.8258 V (ff_hot, 1 uA), ``line_ramp``
+   was met at every corner (0.8732 V at tt, 0.8522 V at ss_cold, 0.8758 V
+   at ff_hot), ``load_step_high`` read 0.8521 V at ff_hot, and
+   ``slow_hot_average`` stayed met at 0.8372 V.
    But ``make slow`` put ``startup_peak_dc`` at 0.8828 V (tt, 2.7 V, 1 uA;
    0.8548 V in the built circuit). In a start from the operating point the
    ring's rail rises slowly and the ring first runs with it near 0.8 V,
@@ -578,8 +579,9 @@ reaches, so none is built, and ``low_range_average`` stands in
    divide-by-two about 8 us later, before the ring runs, so the start-up
    itself holds two ratio changes and its units wait for edges. The built
    circuit makes the same two changes in the same start, within 0.5 us of
-   those times (``startup_ratio_flip`` in ``signoff/pending``). Not built: a row that
-   was met failed and the start-ups from the operating point rose.
+   those times (``startup_ratio_flip`` in ``signoff/pending``). Not built:
+   a row that was met failed and the start-ups from the operating point
+   rose.
 
 The three attempts moved single start-up peaks by up to 28 mV and the
 10 us averages at ss_cold and 125 C by up to 58 mV, some up and some down,

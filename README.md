@@ -72,8 +72,8 @@ CPU-minutes) and ended SIGNOFF OPEN, also over the 105 minutes: with nothing
 else running, its runs took up to 50 % longer than the same runs in the run
 of e1af780 (`reg` 66.0 against 48.0 CPU-minutes), so the same work varies
 that much from run to run on this machine. In that run no ngspice run took
-more than 8.4 minutes. Some operating points converge only by ngspice's transient fallback
-(`op_fallback` in `signoff/pending`). The cost of each bench, and the
+more than 8.4 minutes. Some operating points converge only by ngspice's
+transient fallback (`op_fallback` in `signoff/pending`). The cost of each bench, and the
 reserve that later steps need, are in `doc/budget.rst`. The commits after
 f7951bb change documents and add `make slow`, not the cells, benches or
 sign-off configuration. The same `.ci/run` on a clean clone of 1c95961,
@@ -157,10 +157,9 @@ with mismatch there the 10 us averages stay below 0.834 V
 held at 2.86 V at ff_hot the detector changes the ratio to divide-by-two after
 about 67 us, a unit closes on the output at once, and one 10 us average at 1
 uA reaches 0.844 V (`low_range_average`, design review case 17, run by
-`make slow` outside CI for its cost). Three armings of the unit drivers
-that met that row each raised a start-up from the operating point at 2.7 V
-above 0.865 V and are not built (Design failures, "Units that close on the
-output when run rises"), so the row stands unmet. `load_step_high` reads 0.890 V at ss_cold because
+`make slow` outside CI for its cost); it stands unmet after three
+recorded attempts (Design failures, "Units that close on the output when
+run rises"). `load_step_high` reads 0.890 V at ss_cold because
 a ring latch flips within one 50 ns time step of that run, after which the
 three units transfer together; a run with `reltol=1e-4` or a 5 ns largest
 step does not show the flip, so the ss_cold figure is the simulator's.
